@@ -1,0 +1,13 @@
+* OFF-CHIP INDUCTOR
+* Rs 0.2 ohm, Rp for Q = 8 at 10 MHz
+.subckt board_inductor sw out
+lmain sw mid 2.2u
+rseries mid out 0.2
+rparallel sw out 1119
+.ends board_inductor
+
+* PA DRIVER DRAIN LOAD
+.subckt pa_load out
+rload out 0 25
+cload out 0 20p
+.ends pa_load

@@ -1,0 +1,21 @@
+babtrack tracking of the 16-tone high-PAPR envelope
+.include whole_circuit.inc
+.include board.sp
+.include ../circuits/babtrack.spice
+.include ../tests/cases/papr_envelope.pwl
+
+* ENVELOPE
+* One 3.2 us period starts at 1.5 us and repeats, so the delay search has data on both sides.
+xenvelope envsrc 0 papr_envelope delay=1.5u
+
+.save v(out) v(envsrc) @n.xdut.xbias.BIASPROBE[ids]
+.tran 0.2n 4.85u 0 0.5n uic
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata tracking.dat v(out) v(envsrc)
+.endc
+.include measure_guards.inc
+.end

@@ -1,0 +1,33 @@
+babtrack quiescent current, no load and no inductor
+.param venv=1.6
+
+* SUPPLIES
+* The switching stage has its own rail, so avdd carries only amplifier, sampler, comparator and bias cell.
+vavdd avdd 0 pwl(0 0 1u {vdd})
+vpvdd pvdd 0 pwl(0 0 1u {vdd})
+
+* MODULATOR
+venv_src envsrc 0 dc {venv}
+renv envsrc env 50
+xdut env out sw avdd pvdd 0 babtrack
+.include ../circuits/babtrack.spice
+
+.save v(out) v(envsrc) v(avdd) v(xdut.pwm) i(vavdd) @n.xdut.xbias.BIASPROBE[ids]
+.tran 0.2n 4u 0 1n uic
+
+.control
+run
+
+* IDLE CURRENT
+meas tran iavdd_a avg i(vavdd) from=3u to=4u
+let iq_ma = -iavdd_a * 1000
+print iq_ma
+
+* PWM AT A RAIL
+meas tran pwm_v find v(xdut.pwm) at=4u
+meas tran rail_v find v(avdd) at=4u
+let pwm_rail_pct = 100 * (0.5 - abs(pwm_v / rail_v - 0.5))
+print pwm_rail_pct
+.endc
+.include measure_guards.inc
+.end
