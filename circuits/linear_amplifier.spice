@@ -1,0 +1,77 @@
+.subckt linear_amplifier inp inn out pgate ngate ib_amp avdd gnd
+
+* BIAS
+xmb1 ib_amp ib_amp avdd avdd sg13_hv_pmos w=8u l=1u ng=1 $ takes the 20 uA reference
+xmb2 nref ib_amp avdd avdd sg13_hv_pmos w=16u l=1u ng=2 $ 40 uA
+xmb3 nref nref gnd gnd sg13_hv_nmos w=4u l=1u ng=1 $ NMOS reference diode
+xmb4 vcn ib_amp avdd avdd sg13_hv_pmos w=8u l=1u ng=1 $ 20 uA
+xmb5 vcn vcn gnd gnd sg13_hv_nmos w=1u l=2u ng=1 $ puts sn1 and sn2 near 0.35 V
+xmb6 vcp nref gnd gnd sg13_hv_nmos w=2u l=1u ng=1 $ 20 uA
+xmb7 vcp vcp avdd avdd sg13_hv_pmos w=4u l=2u ng=1 $ puts sp1 and sp2 near avdd - 0.4 V
+
+* CLASS-AB BIAS
+* Each stack repeats the output device and the control device of its side at one
+* current density, so the output pair idles near 3.2 mA.
+xmb8 vabn ib_amp avdd avdd sg13_hv_pmos w=16u l=1u ng=2 $ 40 uA
+xmb9 vabn vabn midn gnd sg13_hv_nmos w=16u l=0.5u ng=2 $ copies xm26
+xmb10 midn midn gnd gnd sg13_hv_nmos w=22u l=0.5u ng=3 $ copies the output NMOS
+xmb11 vabp nref gnd gnd sg13_hv_nmos w=4u l=1u ng=1 $ 40 uA
+xmb12 vabp vabp midp avdd sg13_hv_pmos w=32u l=0.5u ng=4 $ copies xm25
+xmb13 midp midp avdd avdd sg13_hv_pmos w=22u l=0.5u ng=3 $ copies the output PMOS
+
+* NMOS INPUT PAIR
+xmtn ntail nref gnd gnd sg13_hv_nmos w=90u l=1u ng=9 $ tail, 0.9 mA
+xm1 sp1 inn ntail gnd sg13_hv_nmos w=400u l=0.5u ng=40 $ wide for gm at 0.4 mA
+xm2 sp2 inp ntail gnd sg13_hv_nmos w=400u l=0.5u ng=40
+
+* NMOS PAIR CURRENT COPY
+* Near 0.8 V the NMOS tail leaves saturation and the pair starves. The copy devices
+* share its tail, and the mirror lowers the fold currents with it, so the class-AB
+* branch and the output pair's idle current hold over the input range.
+xm0a nrep inn ntail gnd sg13_hv_nmos w=50u l=0.5u ng=5 $ 1/8 of xm1
+xm0b nrep inp ntail gnd sg13_hv_nmos w=50u l=0.5u ng=5
+xmr nrep nrep avdd avdd sg13_hv_pmos w=40u l=1u ng=4
+
+* PMOS INPUT PAIR
+xmtp ptail ib_amp avdd avdd sg13_hv_pmos w=320u l=1u ng=32 $ tail, 0.8 mA
+xm3 sn1 inn ptail ptail sg13_hv_pmos w=600u l=0.5u ng=60 $ own well for headroom at 0.8 V
+xm4 sn2 inp ptail ptail sg13_hv_pmos w=600u l=0.5u ng=60
+
+* SUMMING STAGE
+xm15 sp1 ib_amp avdd avdd sg13_hv_pmos w=110u l=1u ng=11 $ class-AB branch share
+xm16 sp2 ib_amp avdd avdd sg13_hv_pmos w=110u l=1u ng=11
+xm15b sp1 nrep avdd avdd sg13_hv_pmos w=160u l=1u ng=16 $ returns the NMOS pair current
+xm16b sp2 nrep avdd avdd sg13_hv_pmos w=160u l=1u ng=16
+xm17 nleft vcp sp1 avdd sg13_hv_pmos w=120u l=0.5u ng=12 $ wide to keep the fold pole high
+xm18 pgate vcp sp2 avdd sg13_hv_pmos w=120u l=0.5u ng=12
+xm19 sn1 nleft gnd gnd sg13_hv_nmos w=160u l=1u ng=16 $ mirror, PMOS pair fold
+xm20 sn2 nleft gnd gnd sg13_hv_nmos w=160u l=1u ng=16
+xm21 nleft vcn sn1 gnd sg13_hv_nmos w=60u l=0.5u ng=6
+xm22 ngate vcn sn2 gnd sg13_hv_nmos w=60u l=0.5u ng=6
+
+* CLASS-AB CONTROL
+* Both devices run near weak inversion, which keeps the output idle current from
+* following the branch current.
+xm25 ngate vabp pgate avdd sg13_hv_pmos w=80u l=0.5u ng=8 $ 0.1 mA idle
+xm26 pgate vabn ngate gnd sg13_hv_nmos w=40u l=0.5u ng=4 $ 0.1 mA idle
+
+* OUTPUT PAIR
+xmop out pgate avdd avdd sg13_hv_pmos w=1500u l=0.5u ng=150 $ sampler copies it at 1:50
+xmon out ngate gnd gnd sg13_hv_nmos w=1500u l=0.5u ng=150 $ sampler copies it at 1:50
+
+* COMPENSATION
+* Most of the Miller capacitance goes to ngate. The NMOS side has twice the gm of the
+* PMOS side, and an even split costs about 3 degrees of margin at ff_cold.
+xccp out cp1 cap_cmim w=20u l=20u $ 0.6 pF
+xrcp cp1 pgate gnd rppd w=2u l=1u
+xccn out cn1 cap_cmim w=50u l=50u $ 3.8 pF
+xrcn cn1 ngate gnd rppd w=2u l=1u
+
+* WIRE LOADS
+xcw1 out gnd cparasitic c=200f
+xcw2 pgate gnd cparasitic c=50f
+xcw3 ngate gnd cparasitic c=50f
+xcw4 sp2 gnd cparasitic c=20f
+xcw5 sn2 gnd cparasitic c=20f
+
+.ends linear_amplifier

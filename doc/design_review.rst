@@ -1,0 +1,113 @@
+Design review of the plan
+=========================
+
+The plan was reviewed against the specification and the locked limits by
+hand calculation, before any circuit was drawn. Each fault below was shown
+with a failing case. The plan was fixed, and no limit was eased. A second
+reading of the plan and the specification added S1 to S3, again with no
+simulation behind them. The last column names the bench or row that covers
+each case, and says whether that check runs in CI now or comes later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One isense node cannot carry both replica currents. The PMOS path
+       needs it below out and the NMOS path above, so at out = 0.8 V the
+       PMOS half cuts off and the high side never turns on.
+     - serious
+     - Each replica has its own drain hold at out. The PMOS replica folds
+       through an NMOS mirror and the NMOS replica through a PMOS mirror,
+       summed at isense, with the comparator's polarity flipped.
+     - Now: row sampler_range (0.8 and 2.4 V, +-30 mA, every corner) and
+       switching_frequency at 0.8 and 2.4 V.
+   * - R2
+     - The ripple budget took L_eq = 1/(2 pi f_u gm2). With large output
+       gates L_eq = (C1 + Cc)/(gm1 gm2), about 110 mV of square ripple at
+       ss_hot for the first sizing.
+     - serious
+     - N = 50, output pair at L = 0.5 um, gm1 and gm2 raised, sw edges of
+       2 to 3 ns. Quiescent budget redone.
+     - Now: ripple row at every corner, row output_impedance (abs(Zout) at
+       10 MHz at most 1.4 ohm), quiescent_current.
+   * - R3
+     - The .ac benches held sw with a voltage source. Through the 0.2 ohm
+       inductor each mV of error puts 5 mA into the output pair, so
+       bandwidth and phase margin were judged at a false bias point.
+     - serious
+     - The inductor's sw end is fed by a DC current equal to the load
+       current, with a large capacitor to ground. The amplifier's DC output
+       current is printed.
+     - Now: rows linear_ac_amplifier_current and
+       stability_amplifier_current (at most 2 mA) at every corner.
+   * - R4
+     - No row checked the current split. The amplifier alone reaches the
+       efficiency limit on the sine, and a one-sided hysteresis leaves every
+       row met.
+     - serious
+     - Locked row switcher_share (at least 95% of the load's average
+       current through the inductor at 1.6 V).
+     - Now: ripple bench at every corner, and the planted fault
+       one_sided_hysteresis, which must fail spec:switcher_share.
+   * - R5
+     - The whole-circuit transients have no valid DC operating point, so
+       Newton fails or starts from a shoot-through middle state.
+     - serious
+     - Every whole-circuit run starts with uic from a 1 us supply ramp and
+       prints the bias current and abs(out - env) at 1.5 us. The quiescent
+       run prints how far pwm sits from a rail.
+     - Now: the start-up guard rows of tracking, papr, ripple and
+       quiescent, and quiescent_pwm_at_rail.
+   * - R6
+     - The sampler's mismatch budget left out the kit's 3 nm length error
+       and the fold mirrors, and sat inside the spread of a 30-sample sigma.
+     - serious
+     - N = 50, replica and fold-mirror areas sized from a 0.5% systematic
+       and 0.7% sigma budget.
+     - Now: sampler_ratio_error (30 seeds, tt). Later: a make target with
+       300 seeds and the other corners, results recorded.
+   * - R7
+     - The loop delay left out the drivers and the dead time, so the
+       switching frequency fell below 5 MHz at 2.4 V on ss_hot while a
+       1.6 V-only check passed.
+     - serious
+     - Delay budgeted end to end, I_H = 9 mA, switching_frequency locked
+       at 0.8, 1.6 and 2.4 V.
+     - Now: switching_frequency at every corner and level.
+   * - R8
+     - The first PMOS sizing had a saturation voltage of 0.65 V at 25 mA,
+       more than the 0.6 V left at 2.4 V on ss_cold.
+     - serious
+     - Output PMOS sized for under 0.35 V of saturation voltage at 30 mA
+       on ss_cold.
+     - Now: tracking_error at ss_cold and phase_margin at 2.4 V on
+       ss_cold.
+   * - S1
+     - Both ripple terms grow with the supply, and the slow, hot corner
+       runs only at 3.0 V. At 3.6 V the plan's own figures give about
+       61 mV against 60 mV.
+     - serious
+     - Add ss, 85 C, 3.6 V with wcs passives to the crossed corners and run
+       the whole-circuit ripple bench there.
+     - Later, with the crossed corners (make target, results recorded).
+   * - S2
+     - The switching-frequency budget ignored the drop across the switch
+       and the inductor. At 96 mA and 2.4 V on ss_hot the rising slope
+       loses 0.16 V, which gives about 4.1 MHz.
+     - serious
+     - Switch on-resistance budgeted at 1 ohm at ss_hot, and the delay
+       budget of 11 ns at ss_hot includes the sampler.
+     - Now: switching_frequency at 2.4 V on ss_hot.
+   * - S3
+     - The sampler's local loops (drain holds, fold mirrors) are feedback
+       amplifiers whose stability no row shows. A ringing loop passes the
+       static ratio row and the whole-circuit rows.
+     - moderate
+     - A step-settling figure for each local loop of the sampler.
+     - Later, listed in signoff/pending.
