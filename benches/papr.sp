@@ -8,7 +8,7 @@ babtrack tracking of the 16-tone high-PAPR envelope
 * One 3.2 us period starts at 1.5 us and repeats, so the delay search has data on both sides.
 xenvelope envsrc 0 papr_envelope delay=1.5u
 
-.save v(out) v(envsrc) @n.xdut.xbias.BIASPROBE[ids]
+.save v(out) v(envsrc) @n.xdut.xbias.xoa.nsg13_hv_nmos[ids]
 .tran 0.2n 4.85u 0 0.5n uic
 
 .control

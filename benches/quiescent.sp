@@ -12,7 +12,7 @@ renv envsrc env 50
 xdut env out sw avdd pvdd 0 babtrack
 .include ../circuits/babtrack.spice
 
-.save v(out) v(envsrc) v(avdd) v(xdut.pwm) i(vavdd) @n.xdut.xbias.BIASPROBE[ids]
+.save v(out) v(envsrc) v(avdd) v(xdut.pwm) i(vavdd) @n.xdut.xbias.xoa.nsg13_hv_nmos[ids]
 .tran 0.2n 4u 0 1n uic
 
 .control

@@ -7,7 +7,7 @@ babtrack ripple and current split at a steady envelope
 * ENVELOPE
 venv_src envsrc 0 dc {venv}
 
-.save v(out) v(envsrc) v(sw) v(avdd) i(vload) i(vcoil) @n.xdut.xbias.BIASPROBE[ids]
+.save v(out) v(envsrc) v(sw) v(avdd) i(vload) i(vcoil) @n.xdut.xbias.xoa.nsg13_hv_nmos[ids]
 .tran 0.2n 4.2u 0 0.5n uic
 
 .control
