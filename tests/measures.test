@@ -1,10 +1,6 @@
 # The ngspice measures of the benches, on signals with known answers
 
-proc runDeck {name} {
-    set deck [file join $::projectRoot tests cases $name]
-    if {[catch {exec ngspice -b $deck 2>@1} output]} {
-        error "ngspice failed on $name: $output"
-    }
+proc printedValues {output} {
     set values [dict create]
     foreach line [split $output "\n"] {
         if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
@@ -12,6 +8,14 @@ proc runDeck {name} {
         }
     }
     return $values
+}
+
+proc runDeck {name} {
+    set deck [file join $::projectRoot tests cases $name]
+    if {[catch {exec ngspice -b $deck 2>@1} output]} {
+        error "ngspice failed on $name: $output"
+    }
+    return [printedValues $output]
 }
 
 test measures-ripple-1 {12.5 MHz switching} -body {
@@ -33,3 +37,40 @@ test measures-efficiency-1 {108.9 mW of 363 mW is 30%} -body {
 test measures-missing-1 {a deck whose measure finds no edge prints no figure} -body {
     dict exists [runDeck ripple_flat.sp] fsw_mhz
 } -result 0
+
+# The guard deck needs the kit's MOS models, so it runs from a temporary folder
+# with the kit's OSDI start-up file and absolute include paths.
+proc runKitDeck {name} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set folder [makeDirectory kit_$name]
+    set stream [open [file join $folder .spiceinit] w]
+    puts $stream "set ng_nomodcheck"
+    foreach library [lsort [glob -directory [file join $models osdi] *.osdi]] {
+        puts $stream "osdi $library"
+    }
+    close $stream
+    set text [viewFile [file join $::projectRoot tests cases $name]]
+    set text [string map [list ../../benches/ [file join $::projectRoot benches]/] $text]
+    set lines [split $text "\n"]
+    set deck [join [linsert $lines 1 ".lib [file join $models models cornerMOShv.lib] mos_tt"] "\n"]
+    makeFile $deck $name $folder
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b $name" 2>@1} output]
+    removeDirectory kit_$name
+    if {$status} {
+        error "ngspice failed on $name: $output"
+    }
+    return [printedValues $output]
+}
+
+test measures-guards-1 {bias probe reads the output device's own current} -body {
+    set values [runKitDeck guards_known.sp]
+    near [dict get $values ibias_ua] [dict get $values meter_ua] 0.01
+} -result ok
+
+test measures-guards-2 {30 mV between out and the envelope at 1.5 us} -body {
+    near [dict get [runKitDeck guards_known.sp] settle_mv] 30 0.01
+} -result ok
