@@ -56,8 +56,28 @@ xm25 ngate vabp pgate avdd sg13_hv_pmos w=80u l=0.5u ng=8 $ 0.1 mA idle
 xm26 pgate vabn ngate gnd sg13_hv_nmos w=40u l=0.5u ng=4 $ 0.1 mA idle
 
 * OUTPUT PAIR
-xmop out pgate avdd avdd sg13_hv_pmos w=1500u l=0.5u ng=150 $ sampler copies it at 1:50
-xmon out ngate gnd gnd sg13_hv_nmos w=1500u l=0.5u ng=150 $ sampler copies it at 1:50
+* Ten instances a side, 1500 um in all, which the sampler copies at 1:50. The kit
+* draws its 3 nm length error once per instance, and in silicon the fingers average it.
+xmop1 out pgate avdd avdd sg13_hv_pmos w=150u l=0.5u ng=15
+xmop2 out pgate avdd avdd sg13_hv_pmos w=150u l=0.5u ng=15
+xmop3 out pgate avdd avdd sg13_hv_pmos w=150u l=0.5u ng=15
+xmop4 out pgate avdd avdd sg13_hv_pmos w=150u l=0.5u ng=15
+xmop5 out pgate avdd avdd sg13_hv_pmos w=150u l=0.5u ng=15
+xmop6 out pgate avdd avdd sg13_hv_pmos w=150u l=0.5u ng=15
+xmop7 out pgate avdd avdd sg13_hv_pmos w=150u l=0.5u ng=15
+xmop8 out pgate avdd avdd sg13_hv_pmos w=150u l=0.5u ng=15
+xmop9 out pgate avdd avdd sg13_hv_pmos w=150u l=0.5u ng=15
+xmop10 out pgate avdd avdd sg13_hv_pmos w=150u l=0.5u ng=15
+xmon1 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
+xmon2 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
+xmon3 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
+xmon4 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
+xmon5 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
+xmon6 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
+xmon7 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
+xmon8 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
+xmon9 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
+xmon10 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
 
 * COMPENSATION
 * Most of the Miller capacitance goes to ngate. The NMOS side has twice the gm of the

@@ -74,3 +74,11 @@ test measures-guards-1 {bias probe reads the output device's own current} -body 
 test measures-guards-2 {30 mV between out and the envelope at 1.5 us} -body {
     near [dict get [runKitDeck guards_known.sp] settle_mv] 30 0.01
 } -result ok
+
+test measures-ratio-1 {a sourcing amplifier with a 5% high copy} -body {
+    near [dict get [runDeck ratio_known.sp] ratio_error_pct] 5 0.01
+} -result ok
+
+test measures-ratio-2 {a sinking amplifier with a 5% low copy} -body {
+    near [dict get [runDeck ratio_known_sinking.sp] ratio_error_pct] -5 0.01
+} -result ok

@@ -1,0 +1,91 @@
+.subckt current_sampler pgate ngate out isense ib_smp avdd gnd
+
+* BIAS
+xbp0 ib_smp ib_smp avdd avdd sg13_hv_pmos w=40u l=2u ng=4 $ takes the 20 uA reference
+xbp1 vbn ib_smp avdd avdd sg13_hv_pmos w=40u l=2u ng=4
+xbn1 vbn vbn gnd gnd sg13_hv_nmos w=10u l=2u ng=1
+xbp2 vcn ib_smp avdd avdd sg13_hv_pmos w=20u l=2u ng=2 $ 10 uA
+xbn2 vcn vcn gnd gnd sg13_hv_nmos w=1u l=4u ng=1 $ NMOS cascode gate near 1.5 V
+xbn3 vcp vbn gnd gnd sg13_hv_nmos w=5u l=2u ng=1 $ 10 uA
+xbp3 vcp vcp avdd avdd sg13_hv_pmos w=2u l=2.4u ng=1 $ PMOS cascode gate near avdd - 1.6 V
+
+* PMOS REPLICA
+* Six instances rather than ng=6, because the kit draws the L error once per instance.
+xrepp1 dp pgate avdd avdd sg13_hv_pmos w=5u l=0.5u ng=1 $ 1:50 of the output PMOS
+xrepp2 dp pgate avdd avdd sg13_hv_pmos w=5u l=0.5u ng=1
+xrepp3 dp pgate avdd avdd sg13_hv_pmos w=5u l=0.5u ng=1
+xrepp4 dp pgate avdd avdd sg13_hv_pmos w=5u l=0.5u ng=1
+xrepp5 dp pgate avdd avdd sg13_hv_pmos w=5u l=0.5u ng=1
+xrepp6 dp pgate avdd avdd sg13_hv_pmos w=5u l=0.5u ng=1
+
+* NMOS FOLD MIRROR
+* Both halves add the same 40 uA floor, which keeps each loop's gm up near zero
+* replica current and cancels at isense.
+xfloorp dp ib_smp avdd avdd sg13_hv_pmos w=80u l=2u ng=8 $ 40 uA floor
+xcn1 dp vcn an1 gnd sg13_hv_nmos w=40u l=0.5u ng=4 $ drain hold, keeps an1 near 0.4 V
+xmn1a an1 gn gnd gnd sg13_hv_nmos w=60u l=1.2u ng=6 $ 2 x 72 um2 against VT and L mismatch
+xmn1b an1 gn gnd gnd sg13_hv_nmos w=60u l=1.2u ng=6
+xmn2a an2 gn gnd gnd sg13_hv_nmos w=60u l=1.2u ng=6
+xmn2b an2 gn gnd gnd sg13_hv_nmos w=60u l=1.2u ng=6
+xcn2 isense vcn an2 gnd sg13_hv_nmos w=40u l=0.5u ng=4
+
+* PMOS REPLICA DRAIN EQUALISER
+* Complementary pairs cover out from 0.8 V to 2.4 V. The NMOS pair's currents come
+* back through PMOS mirrors, so its drains never meet the low gn node.
+xqp1 qnl1 dp qsp qsp sg13_hv_pmos w=20u l=1u ng=2 $ works for out below 1.9 V
+xqp2 gn out qsp qsp sg13_hv_pmos w=20u l=1u ng=2
+xqpt qsp ib_smp avdd avdd sg13_hv_pmos w=40u l=2u ng=4 $ 20 uA
+xqnl1 qnl1 qnl1 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
+xqnl2 gn qnl1 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
+xqn1 qpl1 dp qsn gnd sg13_hv_nmos w=10u l=1u ng=1 $ works for out above 1.2 V
+xqn2 qpl2 out qsn gnd sg13_hv_nmos w=10u l=1u ng=1
+xqnt qsn vbn gnd gnd sg13_hv_nmos w=10u l=2u ng=1 $ 20 uA
+xqpl1 qpl1 qpl1 avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
+xqpl1m gn qpl1 avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
+xqpl2 qpl2 qpl2 avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
+xqpl2m qnl1 qpl2 avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
+xccn gn zn cap_cmim w=16u l=16u $ 0.38 pF, loop crossover near 90 MHz
+xrzn zn dp gnd rppd w=1u l=11.5u $ 3 kohm, above 1/gm of the fold at the floor
+
+* NMOS REPLICA
+xrepn1 dn ngate gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1 $ 1:50 of the output NMOS
+xrepn2 dn ngate gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1
+xrepn3 dn ngate gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1
+xrepn4 dn ngate gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1
+xrepn5 dn ngate gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1
+xrepn6 dn ngate gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1
+
+* PMOS FOLD MIRROR
+xfloorn dn vbn gnd gnd sg13_hv_nmos w=20u l=2u ng=2 $ 40 uA floor
+xcp1 dn vcp ap1 ap1 sg13_hv_pmos w=100u l=0.5u ng=10 $ drain hold, keeps ap1 near avdd - 0.4 V
+xmp1a ap1 gp avdd avdd sg13_hv_pmos w=50u l=0.8u ng=5 $ 3 x 40 um2 against VT and L mismatch
+xmp1b ap1 gp avdd avdd sg13_hv_pmos w=50u l=0.8u ng=5
+xmp1c ap1 gp avdd avdd sg13_hv_pmos w=50u l=0.8u ng=5
+xmp2a ap2 gp avdd avdd sg13_hv_pmos w=50u l=0.8u ng=5
+xmp2b ap2 gp avdd avdd sg13_hv_pmos w=50u l=0.8u ng=5
+xmp2c ap2 gp avdd avdd sg13_hv_pmos w=50u l=0.8u ng=5
+xcp2 isense vcp ap2 ap2 sg13_hv_pmos w=100u l=0.5u ng=10
+
+* NMOS REPLICA DRAIN EQUALISER
+xrn1 rpl dn rsn gnd sg13_hv_nmos w=10u l=1u ng=1 $ works for out above 1.2 V
+xrn2 gp out rsn gnd sg13_hv_nmos w=10u l=1u ng=1
+xrnt rsn vbn gnd gnd sg13_hv_nmos w=10u l=2u ng=1 $ 20 uA
+xrpl1 rpl rpl avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
+xrpl2 gp rpl avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
+xrp1 rnl1 dn rsp rsp sg13_hv_pmos w=20u l=1u ng=2 $ works for out below 1.9 V
+xrp2 rnl2 out rsp rsp sg13_hv_pmos w=20u l=1u ng=2
+xrpt rsp ib_smp avdd avdd sg13_hv_pmos w=40u l=2u ng=4 $ 20 uA
+xrnl1 rnl1 rnl1 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
+xrnl1m gp rnl1 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
+xrnl2 rnl2 rnl2 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
+xrnl2m rpl rnl2 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
+xccp gp zp cap_cmim w=22u l=22u $ 0.73 pF, the PMOS fold has less gm at the floor
+xrzp zp dn gnd rppd w=1u l=11.5u $ 3 kohm
+
+* WIRE LOADS
+xcw1 isense gnd cparasitic c=40f
+xcw2 out gnd cparasitic c=30f
+xcw3 dp gnd cparasitic c=10f
+xcw4 dn gnd cparasitic c=10f
+
+.ends current_sampler
