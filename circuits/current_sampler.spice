@@ -10,13 +10,11 @@ xbn3 vcp vbn gnd gnd sg13_hv_nmos w=5u l=2u ng=1 $ 10 uA
 xbp3 vcp vcp avdd avdd sg13_hv_pmos w=2u l=2.4u ng=1 $ PMOS cascode gate near avdd - 1.6 V
 
 * PMOS REPLICA
-* Six instances rather than ng=6, because the kit draws the L error once per instance.
-xrepp1 dp pgate avdd avdd sg13_hv_pmos w=5u l=0.5u ng=1 $ 1:50 of the output PMOS
-xrepp2 dp pgate avdd avdd sg13_hv_pmos w=5u l=0.5u ng=1
-xrepp3 dp pgate avdd avdd sg13_hv_pmos w=5u l=0.5u ng=1
-xrepp4 dp pgate avdd avdd sg13_hv_pmos w=5u l=0.5u ng=1
-xrepp5 dp pgate avdd avdd sg13_hv_pmos w=5u l=0.5u ng=1
-xrepp6 dp pgate avdd avdd sg13_hv_pmos w=5u l=0.5u ng=1
+* Three instances of the output pair's 10 um finger, not ng=3, because the kit draws
+* the L error once per instance.
+xrepp1 dp pgate avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1 $ 1:50 of the output PMOS
+xrepp2 dp pgate avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
+xrepp3 dp pgate avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
 
 * NMOS FOLD MIRROR
 * Both halves add the same 40 uA floor, which keeps each loop's gm up near zero
@@ -48,12 +46,9 @@ xccn gn zn cap_cmim w=16u l=16u $ 0.38 pF, loop crossover near 90 MHz
 xrzn zn dp gnd rppd w=1u l=11.5u $ 3 kohm, above 1/gm of the fold at the floor
 
 * NMOS REPLICA
-xrepn1 dn ngate gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1 $ 1:50 of the output NMOS
-xrepn2 dn ngate gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1
-xrepn3 dn ngate gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1
-xrepn4 dn ngate gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1
-xrepn5 dn ngate gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1
-xrepn6 dn ngate gnd gnd sg13_hv_nmos w=5u l=0.5u ng=1
+xrepn1 dn ngate gnd gnd sg13_hv_nmos w=10u l=0.5u ng=1 $ 1:50 of the output NMOS
+xrepn2 dn ngate gnd gnd sg13_hv_nmos w=10u l=0.5u ng=1
+xrepn3 dn ngate gnd gnd sg13_hv_nmos w=10u l=0.5u ng=1
 
 * PMOS FOLD MIRROR
 xfloorn dn vbn gnd gnd sg13_hv_nmos w=20u l=2u ng=2 $ 40 uA floor
