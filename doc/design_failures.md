@@ -1,0 +1,78 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and
+the fix that went in. Figures come from schematic simulations at tt unless a
+corner is named.
+
+## Linear amplifier
+
+- **Starved floating current source.** The first floating source was biased
+  from the class-AB gates, whose voltages did not match its branch. It carried
+  2 uA, and the output pair idled at 15.8 mA. We replaced it with fixed PMOS
+  sources at the top of the folded stage and a cascoded NMOS mirror below.
+- **Cascodes out of saturation.** The cascode bias diodes were too narrow. They
+  were resized, so the fold nodes sit near 0.35 V and avdd - 0.4 V.
+- **3 dB dip at 100 kHz in the .ac bench.** The 2.2 uH inductor and the 1 uF
+  capacitor on sw resonate there through 0.2 ohm, and the low-frequency loop
+  gain was too small to hide it at 0.8 V. Wider fold mirrors and cascodes
+  raised the gain.
+- **Output idle current of 0.5 mA at 0.8 V on ss_cold.** The NMOS input tail
+  leaves saturation, and the class-AB branch current doubled. Small copies of
+  the NMOS pair on its tail now return its real current to the top sources, and
+  the class-AB devices run near weak inversion.
+- **Phase margin lost between the two output gates.** The NMOS side has twice
+  the gm of the PMOS side. Most of the Miller capacitance (3.8 of 4.4 pF) now
+  goes to ngate, which gave back about 3 degrees at ff_cold.
+
+## Current sampler and comparator
+
+- **No operating point for the sampler bench.** The comparator latch and the
+  equaliser loops found wrong states in op. The bench now ramps supply, bias
+  and load from zero and averages over the end of a transient.
+- **Equaliser loops ringing at 60 MHz near zero current.** The second pole of
+  each drain-hold loop falls with the replica current, and the Miller zero
+  added lag. A 40 uA floor current in both halves (it cancels at isense), a
+  3 kohm nulling resistor and a larger compensation capacitor fixed it.
+- **No single input pair covers 0.8 to 2.4 V.** Each equaliser has an NMOS and
+  a PMOS pair, and the NMOS pair's currents return through PMOS mirrors so its
+  drains stay clear of the low fold-mirror gate.
+- **Hysteresis 10% high.** Channel-length modulation in the hysteresis mirrors
+  ran them high. The mirror ratio went from 9 to 8.
+- **Sampler ratio 3 sigma of 5.1% at -30 mA.** The output pair was one
+  instance, so the kit drew its 3 nm length error once for all 1500 um, which
+  the replica cannot follow (0.6 to 0.8% sigma alone). The output pair is now
+  ten instances of 150 um, which gave -3.96% at -30 mA over 30 seeds.
+- **A 7% systematic ratio error after a finer replica split.** Splitting each
+  replica into six instances of 5 um put narrower fingers on the replica than
+  on the output pair (10 um), and the narrow-width shift of the threshold
+  moved the ratio. The replicas went back to three instances of the output
+  pair's 10 um finger.
+
+## Switching stage
+
+- **0.1 ns sw edges and a 60 mA spike in the NMOS switch.** Nothing set the edge
+  rate. A 5.4 pF MIM capacitor from sw to the PMOS gate and a 1/16 replica
+  pull-up on that gate now set edges of 1 to 2 ns.
+- **Negative dead time.** The sense inverter on the PMOS gate tripped about
+  1 V below pvdd, so the NMOS switch turned on while the PMOS still conducted.
+  A weak 0.6/2 um NMOS in that inverter and a slow NMOS-gate turn-on fixed it.
+- **Overshoot of the PMOS gate.** A fast pull-down, meant to be stopped by the
+  sense inverter, overshot the plateau by 1 V. It was removed.
+- **Pull-up stalling 1.6 V below pvdd.** The NMOS pass device of the fast
+  pull-up loses its drive to body effect. It only pre-charges the gate now,
+  and the replica pull-up takes it to the plateau.
+
+## Bias cell
+
+- **Start-up leg drawing 1 to 2.3 uA once running.** The first pull-up ran
+  from avdd with its gate on gnd, and a wiring slip left it off while the
+  operating point still came out running. The pull-up now runs from vbp to
+  the start-up node with its gate on vbn, and draws under 100 nA.
+
+## Benches and measurements
+
+- **Ramp averages off by 0.6% in a known-answer test.** An ngspice PULSE with
+  zero width does not make a triangle. The test now uses a repeating PWL.
+- **The bias current read at the end time failed on the 1 us ramp.** A measure
+  exactly at the last time point is out of interval. It now averages over the
+  last 2 us.
