@@ -1,5 +1,6 @@
 babtrack sampler ratio error at a steady output
 .param venv=1.6 iout=0.03
+.include board.sp
 
 * SUPPLY AND BIAS
 * Supply, bias and load rise together from zero, so the run needs no operating point.
@@ -21,8 +22,10 @@ xcmp isense_cmp pwm ib_cmp avdd 0 current_comparator
 cpwm pwm 0 100f
 
 * LOAD
-iload out 0 pwl(0 0 1u {iout})
-cload out 0 20p
+* The PA load, with the inductor's share of its current fed in as DC, so the
+* amplifier supplies exactly iout. Without the 25 ohm the amplifier rings.
+xload out pa_load
+icoil 0 out pwl(0 0 1u {venv/25 - iout})
 
 .save v(out) v(pwm) v(isense_cmp) i(vamp) i(vsense) i(vavdd)
 .tran 1n 4u 0 5n uic

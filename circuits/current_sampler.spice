@@ -42,8 +42,8 @@ xqpl1 qpl1 qpl1 avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
 xqpl1m gn qpl1 avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
 xqpl2 qpl2 qpl2 avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
 xqpl2m qnl1 qpl2 avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
-xccn gn zn cap_cmim w=16u l=16u $ 0.38 pF, loop crossover near 90 MHz
-xrzn zn dp gnd rppd w=1u l=11.5u $ 3 kohm, above 1/gm of the fold at the floor
+xccn gn zn cap_cmim w=28u l=28u $ 1.2 pF
+xrzn zn dp gnd rppd w=1u l=1u $ 0.33 kohm, a larger value lowers the feedforward zero
 
 * NMOS REPLICA
 xrepn1 dn ngate gnd gnd sg13_hv_nmos w=10u l=0.5u ng=1 $ 1:50 of the output NMOS
@@ -74,8 +74,8 @@ xrnl1 rnl1 rnl1 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
 xrnl1m gp rnl1 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
 xrnl2 rnl2 rnl2 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
 xrnl2m rpl rnl2 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
-xccp gp zp cap_cmim w=22u l=22u $ 0.73 pF, the PMOS fold has less gm at the floor
-xrzp zp dn gnd rppd w=1u l=11.5u $ 3 kohm
+xccp gp zp cap_cmim w=38u l=38u $ 2.2 pF, the PMOS fold has less gm at the floor
+xrzp zp dn gnd rppd w=1u l=1u $ 0.33 kohm
 
 * WIRE LOADS
 xcw1 isense gnd cparasitic c=40f

@@ -82,3 +82,20 @@ test measures-ratio-1 {a sourcing amplifier with a 5% high copy} -body {
 test measures-ratio-2 {a sinking amplifier with a 5% low copy} -body {
     near [dict get [runDeck ratio_known_sinking.sp] ratio_error_pct] -5 0.01
 } -result ok
+
+test measures-step-1 {30% overshoot over a clean amplifier step} -body {
+    near [dict get [runDeck step_known.sp] step_overshoot_pct] 30 0.1
+} -result ok
+
+test measures-step-2 {back within 5% of the step 9.17 ns after it} -body {
+    near [dict get [runDeck step_known.sp] step_settle_ns] 9.17 0.05
+} -result ok
+
+test measures-step-3 {the amplifier's own 10% overshoot is not charged to the sampler} -body {
+    set values [runDeck step_known_ringing.sp]
+    list [near [dict get $values step_overshoot_pct] 20 0.1] [near [dict get $values amp_overshoot_pct] 10 0.1]
+} -result {ok ok}
+
+test measures-step-4 {a step the sampler missed prints no figure} -body {
+    dict exists [runDeck step_known_missed.sp] step_overshoot_pct
+} -result 0

@@ -48,6 +48,31 @@ corner is named.
   moved the ratio. The replicas went back to three instances of the output
   pair's 10 um finger.
 
+- **Drain-hold loops ringing at about 125 MHz on a load step.** The step bench
+  (`sampler_step`) showed 60 to 68% overshoot of isense beyond the
+  amplifier's own current at 0 mA and ringing for two cycles. In AC, each half
+  peaked by 6 to 7 dB near 150 MHz. A larger nulling resistor made it worse,
+  because it lowers the Miller feed-forward zero gm/(Cc (1 + gm Rz)), and a
+  larger floor current did not help. We raised the compensation capacitors to
+  1.2 pF (NMOS fold) and 2.2 pF (PMOS fold) with 0.33 kohm nulling resistors.
+  The ringing is gone, but up to 43% overshoot remains at 0 mA. The attempts on
+  the 25% row so far:
+
+  | Attempt | Compensation (NMOS fold / PMOS fold) | Worst overshoot | Worst settling |
+  |---|---|---|---|
+  | 1 | 0.38 pF, 3 kohm / 0.73 pF, 3 kohm | 68% (tt, 1.6 V, 0 mA) | 12.3 ns, ringing |
+  | 2 | 1.2 pF, 0.33 kohm / 2.2 pF, 0.33 kohm | 43% (ss_cold, 1.6 V, 0 mA) | 16.8 ns |
+  | 3 | 34 by 34 um and 40 by 40 um / 46 by 46 um and 54 by 54 um | 38 to 39% | 17 to 23 ns |
+
+  Attempt 3 settled slower for little gain, so attempt 2 is in the circuit. The
+  next step is a change of topology (compensation node, or a cascode in the
+  error amplifier), and the row stays listed until then.
+- **Sampler bench loaded by 20 pF alone.** With no resistive load the amplifier
+  rings near 250 MHz and oscillates at +30 mA, so the ratio bench could average
+  over an oscillation. The sampler benches now carry the PA load (25 ohm and
+  20 pF), with the inductor's share of the load current fed in as DC. The
+  unloaded case itself stays listed as open.
+
 ## Switching stage
 
 - **0.1 ns sw edges and a 60 mA spike in the NMOS switch.** Nothing set the edge
