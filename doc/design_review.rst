@@ -5,7 +5,7 @@ The plan was reviewed against the specification and the locked limits by
 hand calculation, before any circuit was drawn. Each fault below was shown
 with a failing case. The plan was fixed, and no limit was eased. A second
 reading of the plan and the specification added S1 to S3, again with no
-simulation behind them. The last column names the bench or row that covers
+simulation behind them. Each of those now has a run of its own. The last column names the bench or row that covers
 each case, and says whether that check runs in CI now or comes later.
 
 .. list-table::
@@ -93,15 +93,17 @@ each case, and says whether that check runs in CI now or comes later.
        runs only at 3.0 V. At 3.6 V the plan's own figures give about
        61 mV against 60 mV.
      - serious
-     - Add ss, 85 C, 3.6 V with wcs passives to the crossed corners and run
-       the whole-circuit ripple bench there.
-     - Later, with the crossed corners (make target, results recorded).
+     - Run the whole-circuit ripple bench at ss_hot with the supply at
+       3.6 V, against the same 60 mV.
+     - Now: project row ripple_ss_hot_high_supply. The other crossings
+       come with the corners work.
    * - S2
      - The switching-frequency budget ignored the drop across the switch
        and the inductor. At 96 mA and 2.4 V on ss_hot the rising slope
        loses 0.16 V, which gives about 4.1 MHz.
      - serious
-     - Switch on-resistance budgeted at 1 ohm at ss_hot, and the delay
+     - Switch on-resistance budgeted at 1 ohm at ss_hot (0.92 ohm PMOS and
+       0.80 ohm NMOS at 100 mA in the block simulation), and the delay
        budget of 11 ns at ss_hot includes the sampler.
      - Now: switching_frequency at 2.4 V on ss_hot.
    * - S3
@@ -109,5 +111,8 @@ each case, and says whether that check runs in CI now or comes later.
        amplifiers whose stability no row shows. A ringing loop passes the
        static ratio row and the whole-circuit rows.
      - moderate
-     - A step-settling figure for each local loop of the sampler.
-     - Later, listed in signoff/pending.
+     - A step-settling bench on the sampler, and more compensation on both
+       drain-hold loops.
+     - Now: project rows sampler_step_overshoot (at most 25%, still missed
+       and listed) and sampler_step_settle (at most 25 ns), at every corner,
+       0.8, 1.6 and 2.4 V and -30, 0 and +30 mA, on the schematic.

@@ -29,7 +29,64 @@ transimpedance stage or reference voltage in the loop.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run: `bash .ci/run` in a clean clone of
+commit 0374706 on 2026-12-20 (`signoff run signoff/babtrack.toml`, verdict
+SIGNOFF OPEN). Every block was simulated from its schematic netlist with
+estimated wire loads. Nothing is drawn or extracted yet, so the rows that the
+specification judges on the extracted core (tracking_error,
+sampler_ratio_error) are met on the schematic only. The sampler's mismatch row
+uses 30 fixed seeds at tt. The corners are tt, ss_cold, ss_hot and ff_cold of
+the locked limits. Where a row runs at several levels or currents, the tt column
+holds the worst of them at tt.
+
+Rows of the locked limits:
+
+| Row | Limit | tt | Worst over corners (where) | Status |
+|---|---|---|---|---|
+| tracking_error | at most 3 % | 0.554 | 0.6471 (ss_hot) | met |
+| bandwidth | at least 10 MHz | 317.7 | 221 (ss_hot) | met |
+| ripple | at most 60 mV | 49.61 | 55.57 (ff_cold venv=1.6) | met |
+| efficiency | at least 45 % | 70.25 | 68.11 (ff_cold) | met |
+| quiescent_current | at most 8 mA | 6.369 | 6.369 (tt) | met |
+| sampler_ratio_error | at least -4, at most 4 % | -3.957 | -3.957 (tt iout=-0.03, 3sigma of 30 samples) | met |
+| model_agreement | at least -0.5, at most 0.5 % | | | not built yet |
+| bandwidth_stretch | at least 20 MHz | 317.7 | 221 (ss_hot) | met (stretch) |
+| efficiency_stretch | at least 60 % | 70.25 | 70.25 (tt) | met (stretch) |
+| papr_tracking | at most 3 % | 0.6325 | 0.6325 (tt) | met |
+| switcher_share | at least 95 % | 98.31 | 97.14 (ss_hot venv=1.6) | met |
+| switching_frequency | at least 5, at most 20 MHz | 15.93 | 6.206 (ss_hot venv=2.4) | met |
+| phase_margin | at least 45 deg | 57.74 | 48.9 (ff_cold venv=2.4) | met |
+| startup | at most 10 us | 0 | 0 (tt ramp=1e-06) | met |
+
+The project's own rows (start-up guards, the bias point of the .ac benches,
+the sampler at the ends of the range and its step settling, and ripple at
+ss_hot with a 3.6 V supply):
+
+| Row | Limit | tt | Worst over corners (where) | Status |
+|---|---|---|---|---|
+| tracking_start_bias | at least 5 uA | 19.93 | 15.39 (ss_cold) | met |
+| tracking_start_error | at most 50 mV | 9.721 | 9.721 (tt) | met |
+| papr_start_bias | at least 5 uA | 19.94 | 19.94 (tt) | met |
+| papr_start_error | at most 50 mV | 16.21 | 16.21 (tt) | met |
+| ripple_start_bias | at least 5 uA | 19.93 | 15.39 (ss_cold venv=1.6) | met |
+| ripple_start_error | at most 50 mV | 10.78 | 10.78 (tt venv=1.6) | met |
+| quiescent_start_bias | at least 5 uA | 19.94 | 19.94 (tt) | met |
+| quiescent_start_error | at most 50 mV | 0.06805 | 0.06805 (tt) | met |
+| quiescent_pwm_at_rail | at most 10 % | 0 | 0 (tt) | met |
+| linear_ac_amplifier_current | at most 2 mA | 0.002711 | 0.00374 (ff_cold) | met |
+| stability_amplifier_current | at most 2 mA | 0.003691 | 0.007437 (ss_hot venv=2.4) | met |
+| output_impedance | at most 1.4 ohm | 0.9348 | 1.326 (ss_hot) | met |
+| sampler_range | at least -10, at most 10 % | -0.7777 | 3.19 (ss_hot iout=-0.03 venv=2.4) | met |
+| sampler_step_overshoot | at most 25 % | 40.9 | 42.8 (ss_cold iout=0 venv=1.6) | missed |
+| sampler_step_settle | at most 25 ns | 14.09 | 21.24 (ss_hot iout=0 venv=2.4) | met |
+| ripple_ss_hot_high_supply | at most 60 mV | not run at tt | 52.27 (ss_hot vdd=3.6 venv=1.6) | met |
+
+Two figures are open and listed in `signoff/pending`. The model row waits for
+the Verilog-A model, and the sampler's step overshoot is still 43% against
+25% after three attempts (see `doc/design_failures.md`). The ripple row is
+judged at 1.6 V only. In the same run the ripple reached 64.0 mV at 2.4 V and
+61.5 mV at 0.8 V on ss_cold, 58.9 mV at 0.8 V on tt, and no row holds those
+levels.
 
 ## Ports
 
