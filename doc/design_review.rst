@@ -103,7 +103,8 @@ each case, and says whether that check runs in CI now or comes later.
        loses 0.16 V, which gives about 4.1 MHz.
      - serious
      - Switch on-resistance budgeted at 1 ohm at ss_hot (0.92 ohm PMOS and
-       0.80 ohm NMOS at 100 mA in the block simulation), and the delay
+       0.80 ohm NMOS at 100 mA in a scratch schematic deck of the switching
+       stage), and the delay
        budget of 11 ns at ss_hot includes the sampler.
      - Now: switching_frequency at 2.4 V on ss_hot.
    * - S3

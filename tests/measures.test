@@ -99,3 +99,19 @@ test measures-step-3 {the amplifier's own 10% overshoot is not charged to the sa
 test measures-step-4 {a step the sampler missed prints no figure} -body {
     dict exists [runDeck step_known_missed.sp] step_overshoot_pct
 } -result 0
+
+test measures-bandwidth-1 {an RC of 1 kohm and 15.915 pF is 10 MHz wide} -body {
+    near [dict get [runDeck bandwidth_known.sp] bw_mhz] 10 0.05
+} -result ok
+
+test measures-bandwidth-2 {the same RC is 707.1 ohm at 10 MHz} -body {
+    near [dict get [runDeck bandwidth_known.sp] zout_ohm] 707.1 1
+} -result ok
+
+test measures-loop-1 {a two-pole loop with poles at 10 kHz and 10 MHz has 51.9 degrees} -body {
+    near [dict get [runDeck loop_gain_known.sp] phase_margin_deg] 51.9 0.3
+} -result ok
+
+test measures-loop-2 {a loop that never reaches unity gain prints no margin} -body {
+    dict exists [runDeck loop_gain_below_one.sp] phase_margin_deg
+} -result 0

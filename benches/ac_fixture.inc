@@ -1,0 +1,26 @@
+* SUPPLY AND BIAS
+vdd avdd 0 {vdd}
+ibias ib_amp 0 20u
+
+* AMPLIFIER OUTPUT METER
+vamp amp_out out 0
+
+* SAMPLER REPLICA GATE LOAD
+xreplica_p replica pgate avdd avdd sg13_hv_pmos w=30u l=0.5u ng=3
+xreplica_n replica ngate 0 0 sg13_hv_nmos w=30u l=0.5u ng=3
+vreplica replica 0 {venv}
+
+* BOARD
+* The switching stage is left out and sw is fed with the load's DC current, so sw
+* settles at its own average and the amplifier carries almost no DC current.
+xload out pa_load
+xinductor sw out board_inductor
+isw 0 sw dc {venv/25}
+csw sw 0 1u
+
+* AMPLIFIER DC CURRENT
+.control
+op
+let iamp_ma = abs(i(vamp)) * 1000
+print iamp_ma
+.endc

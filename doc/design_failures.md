@@ -1,8 +1,10 @@
 # Design failures
 
 Each entry is a failure met while building the first cut, with its cause and
-the fix that went in. Figures come from schematic simulations at tt unless a
-corner is named.
+the fix that went in. Every figure here is from the schematic, at tt unless a
+corner is named. Block figures come from scratch decks of each block that are
+not committed. Figures that name a bench come from `signoff sim
+signoff/babtrack.toml BENCH` runs of that bench.
 
 ## Linear amplifier
 
@@ -40,8 +42,10 @@ corner is named.
   ran them high. The mirror ratio went from 9 to 8.
 - **Sampler ratio 3 sigma of 5.1% at -30 mA.** The output pair was one
   instance, so the kit drew its 3 nm length error once for all 1500 um, which
-  the replica cannot follow (0.6 to 0.8% sigma alone). The output pair is now
-  ten instances of 150 um, which gave -3.96% at -30 mA over 30 seeds.
+  the replica cannot follow (0.6 to 0.8% sigma alone, from the sampler bench
+  with mismatch turned on one group at a time). The output pair is now ten
+  instances of 150 um, which gave -3.96% at -30 mA over 30 seeds
+  (`signoff sim ... sampler --corner tt --samples 30`).
 - **A 7% systematic ratio error after a finer replica split.** Splitting each
   replica into six instances of 5 um put narrower fingers on the replica than
   on the output pair (10 um), and the narrow-width shift of the threshold
@@ -64,7 +68,12 @@ corner is named.
   | 2 | 1.2 pF, 0.33 kohm / 2.2 pF, 0.33 kohm | 43% (ss_cold, 1.6 V, 0 mA) | 16.8 ns |
   | 3 | 34 by 34 um and 40 by 40 um / 46 by 46 um and 54 by 54 um | 38 to 39% | 17 to 23 ns |
 
-  Attempt 3 settled slower for little gain, so attempt 2 is in the circuit. The
+  Attempts 1 and 3 are hand runs of the sampler_step deck, attempt 1 at tt
+  and attempt 3 at the corners named. Attempt 2 is the sampler_step bench
+  through signoff at tt, ss_cold and ff_cold, with the load of the time (25 ohm
+  returned to the envelope voltage). With the PA load of the sampler fixture
+  that replaced it, the same run gives 40.3% at ss_cold. Attempt 3 settled
+  slower for little gain, so attempt 2 is in the circuit. The
   next step is a change of topology (compensation node, or a cascode in the
   error amplifier), and the row stays listed until then.
 - **Sampler bench loaded by 20 pF alone.** With no resistive load the amplifier
@@ -95,6 +104,14 @@ corner is named.
   the start-up node with its gate on vbn, and draws under 100 nA.
 
 ## Benches and measurements
+
+- **No tracking figure in the first bench runs.** The shared tracking post
+  script needs its window (`-from`, `-to`), and the bench entries gave none,
+  so it stopped with an error. Each bench entry now passes its own window.
+- **Guard figures refused as a wrong unit.** A settled start-up error of
+  0.07 mV, and a DC amplifier current of a few uA, sit so far under their bars
+  that signoff took them for figures printed without their prefix. They are
+  in mV and mA as printed, and the bench entries say so with as_printed.
 
 - **Ramp averages off by 0.6% in a known-answer test.** An ngspice PULSE with
   zero width does not make a triangle. The test now uses a repeating PWL.
