@@ -30,7 +30,7 @@ transimpedance stage or reference voltage in the loop.
 ## Results
 
 All figures below come from one run: `bash .ci/run` in a clean clone of
-commit 0374706 on 2026-12-20 (`signoff run signoff/babtrack.toml`, verdict
+commit 2543c71 on 2026-12-20 (`signoff run signoff/babtrack.toml`, verdict
 SIGNOFF OPEN). Every block was simulated from its schematic netlist with
 estimated wire loads. Nothing is drawn or extracted yet, so the rows that the
 specification judges on the extracted core (tracking_error,
@@ -77,12 +77,12 @@ ss_hot with a 3.6 V supply):
 | stability_amplifier_current | at most 2 mA | 0.003691 | 0.007437 (ss_hot venv=2.4) | met |
 | output_impedance | at most 1.4 ohm | 0.9348 | 1.326 (ss_hot) | met |
 | sampler_range | at least -10, at most 10 % | -0.7777 | 3.19 (ss_hot iout=-0.03 venv=2.4) | met |
-| sampler_step_overshoot | at most 25 % | 40.9 | 42.8 (ss_cold iout=0 venv=1.6) | missed |
-| sampler_step_settle | at most 25 ns | 14.09 | 21.24 (ss_hot iout=0 venv=2.4) | met |
+| sampler_step_overshoot | at most 25 % | 38.76 | 40.3 (ss_cold iout=0 venv=1.6) | missed |
+| sampler_step_settle | at most 25 ns | 14.1 | 21.24 (ss_hot iout=0 venv=2.4) | met |
 | ripple_ss_hot_high_supply | at most 60 mV | not run at tt | 52.27 (ss_hot vdd=3.6 venv=1.6) | met |
 
 Two figures are open and listed in `signoff/pending`. The model row waits for
-the Verilog-A model, and the sampler's step overshoot is still 43% against
+the Verilog-A model, and the sampler's step overshoot is still 40.3% against
 25% after three attempts (see `doc/design_failures.md`). The ripple row is
 judged at 1.6 V only. In the same run the ripple reached 64.0 mV at 2.4 V and
 61.5 mV at 0.8 V on ss_cold, 58.9 mV at 0.8 V on tt, and no row holds those
