@@ -2,10 +2,15 @@ CONFIG  := signoff/babtrack.toml
 BENCH   ?= ripple
 CORNER  ?= tt
 TCLSH   ?= tclsh
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
-.PHONY: all build envelope test bench papr signoff clean
+.PHONY: all build envelope layout test bench papr signoff clean
 
-all: build test
+DRAWN   := current_sampler current_comparator
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+all: build layout test
 
 # BUILD
 # The only generated source so far is the high-PAPR envelope. It is rebuilt
@@ -19,6 +24,17 @@ build/papr_envelope.pwl: scripts/papr_envelope.tcl
 
 envelope: build/papr_envelope.pwl
 	cp build/papr_envelope.pwl tests/cases/papr_envelope.pwl
+
+# LAYOUT
+# Each script draws its cell from scratch in a folder of its own, where Magic
+# leaves its .mag files, and writes CELL.gds there.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null
+	cp build/layout/$*/$*.gds $@
 
 # TESTS
 test:
