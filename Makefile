@@ -5,7 +5,7 @@ TCLSH   ?= tclsh
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all build envelope layout test bench papr signoff clean
+.PHONY: all build envelope layout test bench papr signoff crossed clean
 
 DRAWN   := current_sampler current_comparator
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -49,6 +49,24 @@ papr:
 
 signoff:
 	signoff run $(CONFIG)
+
+# CROSSED CORNERS
+# Each block's shortest bench once at each crossing, outside CI. A bench that
+# fails to run is reported and the loop goes on, so every result is recorded.
+CROSSED         := ff_hot_low ss_hot_bcs ff_cold_wcs ss_cold_high
+CROSSED_BENCHES := startup linear_ac stability sampler sampler_step ripple
+JOBS            ?= 2
+
+crossed:
+	mkdir -p build/crossed
+	for corner in $(CROSSED); do \
+	    for bench in $(CROSSED_BENCHES); do \
+	        signoff sim corners/crossed.toml $$bench --corner $$corner -j $(JOBS) \
+	            --out build/crossed/$$bench-$$corner > build/crossed/$$bench-$$corner.log 2>&1 \
+	            || echo "crossed: $$bench at $$corner did not run"; \
+	        grep '^row ' build/crossed/$$bench-$$corner.log | sed "s/^/$$corner: /"; \
+	    done; \
+	done | tee build/crossed/summary.txt
 
 clean:
 	rm -rf build
