@@ -2,10 +2,11 @@ CONFIG  := signoff/babtrack.toml
 BENCH   ?= ripple
 CORNER  ?= tt
 TCLSH   ?= tclsh
+JOBS    ?= 8
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all build envelope layout test bench papr signoff crossed clean
+.PHONY: all build envelope layout plots test bench papr signoff crossed mismatch clean
 
 DRAWN   := current_sampler current_comparator
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -36,6 +37,13 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null
 	cp build/layout/$*/$*.gds $@
 
+# Pictures of the drawn cells for doc/, rendered by KLayout with the kit's colours
+plots: layout
+	for cell in $(DRAWN); do \
+	    klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds \
+	        -rd png=doc/$$cell.png -rd width=640 || exit 1; \
+	done
+
 # TESTS
 test:
 	$(TCLSH) tests/all.tcl
@@ -50,12 +58,25 @@ papr:
 signoff:
 	signoff run $(CONFIG)
 
+# SAMPLER MISMATCH
+# The sampler bench with 300 fixed seeds at every corner, outside CI. Each
+# corner's spec/values.csv holds mean - 3 sigma and mean + 3 sigma per current.
+CORNERS := tt ss_cold ss_hot ff_cold
+
+mismatch: layout
+	mkdir -p build/mismatch
+	for corner in $(CORNERS); do \
+	    signoff sim signoff/current_sampler.toml sampler --corner $$corner --samples 300 -j $(JOBS) \
+	        --out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1 \
+	        || echo "mismatch: sampler at $$corner missed a row or did not run (see its log)"; \
+	    grep 'mismatch:\|^row sampler_ratio' build/mismatch/$$corner.log; \
+	done | tee build/mismatch/summary.txt
+
 # CROSSED CORNERS
 # Each block's shortest bench once at each crossing, outside CI. A bench that
 # fails to run is reported and the loop goes on, so every result is recorded.
 CROSSED         := ff_hot_low ss_hot_bcs ff_cold_wcs ss_cold_high
 CROSSED_BENCHES := startup linear_ac stability sampler sampler_step ripple
-JOBS            ?= 2
 
 crossed:
 	mkdir -p build/crossed
@@ -63,7 +84,7 @@ crossed:
 	    for bench in $(CROSSED_BENCHES); do \
 	        signoff sim corners/crossed.toml $$bench --corner $$corner -j $(JOBS) \
 	            --out build/crossed/$$bench-$$corner > build/crossed/$$bench-$$corner.log 2>&1 \
-	            || echo "crossed: $$bench at $$corner did not run"; \
+	            || echo "crossed: $$bench at $$corner missed a row or did not run (see its log)"; \
 	        grep '^row ' build/crossed/$$bench-$$corner.log | sed "s/^/$$corner: /"; \
 	    done; \
 	done | tee build/crossed/summary.txt

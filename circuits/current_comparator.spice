@@ -14,8 +14,10 @@ xhn hn vbn gnd gnd sg13_hv_nmos w=40u l=2u ng=4 $ 180 uA
 xhns isense pwm hn gnd sg13_hv_nmos w=10u l=0.5u ng=1 $ removes 180 uA while pwm is high
 
 * INPUT INVERTER AND FOLLOWERS
-xin vx isense gnd gnd sg13_hv_nmos w=1u l=0.6u ng=1 $ trip point near 1.45 V
-xip vx isense avdd avdd sg13_hv_pmos w=1.5u l=0.5u ng=1
+* The inverter slews vx across the gap between the two followers' thresholds, which
+* takes most of the delay, so it is sized for speed and carries about 0.2 mA at the trip point.
+xin vx isense gnd gnd sg13_hv_nmos w=3u l=0.6u ng=1 $ trip point near 1.45 V
+xip vx isense avdd avdd sg13_hv_pmos w=4.5u l=0.5u ng=1
 xfn avdd vx isense gnd sg13_hv_nmos w=40u l=0.5u ng=4 $ sources up to 0.8 mA
 xfp gnd vx isense isense sg13_hv_pmos w=60u l=0.5u ng=6 $ sinks up to 0.8 mA
 
@@ -24,9 +26,5 @@ xb1n vy vx gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
 xb1p vy vx avdd avdd sg13_hv_pmos w=5u l=0.4u ng=1
 xb2n pwm vy gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2
 xb2p pwm vy avdd avdd sg13_hv_pmos w=20u l=0.4u ng=2
-
-* WIRE LOADS
-xcw1 isense gnd cparasitic c=30f
-xcw2 vx gnd cparasitic c=10f
 
 .ends current_comparator

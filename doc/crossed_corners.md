@@ -1,0 +1,60 @@
+# Crossed corners
+
+The locked corners move process, supply, temperature and passives together.
+The specification's ranges also allow crossings of them, and at two of these
+the bias current, and with it the comparator's hysteresis, moves against the
+devices' speed. We run each block's shortest bench once at four crossings,
+outside CI, with `make crossed` (configuration corners/crossed.toml, which adds
+these corners to signoff/babtrack.toml).
+
+| Crossing | Process | Supply | Temperature | Passives | Why |
+|---|---|---|---|---|---|
+| ff_hot_low | ff | 3.0 V | 85 C | typical | fast devices with the least gain and headroom |
+| ss_hot_bcs | ss | 3.0 V | 85 C | bcs | highest bias current on the slowest devices, lowest switching frequency |
+| ff_cold_wcs | ff | 3.6 V | -20 C | wcs | lowest bias current on the fastest devices, highest switching frequency |
+| ss_cold_high | ss | 3.6 V | -20 C | wcs | slow and cold at the highest supply |
+
+The benches are startup, linear_ac, stability, sampler (30 seeds at
+1.6 V, no mismatch at 0.8 and 2.4 V), sampler_step and ripple (0.8, 1.6 and
+2.4 V).
+
+## First run
+
+`make crossed` in a clean clone of commit 6fb734a, which holds the first-cut
+circuits (schematic, with estimated wire loads) before the changes for the
+corner margins and the layout. Every figure below is from the schematic.
+
+| Figure | ff_hot_low | ss_hot_bcs | ff_cold_wcs | ss_cold_high | Limit |
+|---|---|---|---|---|---|
+| bias reference after start-up | 22.2 uA | 28.0 uA | 15.6 uA | 15.9 uA | |
+| startup (1 us and 100 us ramps) | 0 us | 0 us | 0 us | 0 us | at most 10 us |
+| bandwidth | **0.104 MHz** | 244 MHz | 395 MHz | 371 MHz | at least 10 MHz |
+| output impedance at 10 MHz | 1.19 ohm | 1.22 ohm | 0.75 ohm | 0.82 ohm | at most 1.4 ohm |
+| phase margin, worst level | 65.1 deg | 60.6 deg | 56.4 deg | 57.8 deg | at least 45 deg |
+| sampler ratio, 3 sigma of 30 | -3.87 % | -3.34 % | **-4.64 %** | -3.93 % | within 4 % |
+| sampler ratio at 0.8 and 2.4 V, worst | 2.62 % | 3.19 % | -0.74 % | -0.73 % | within 10 % |
+| sampler step overshoot | 38.7 % | 38.5 % | 38.2 % | 39.9 % | at most 25 % (already listed) |
+| sampler step settling | 18.0 ns | 18.9 ns | 12.8 ns | 15.5 ns | at most 25 ns |
+| ripple at 0.8 / 1.6 / 2.4 V | 51.5 / 45.2 / 55.6 mV | 47.6 / 33.3 / 49.5 mV | 62.9 / **61.8** / 63.3 mV | 68.3 / 54.6 / 53.2 mV | at most 60 mV at 1.6 V |
+| switching frequency, least and most | 6.9 to 13.2 MHz | 5.34 to 10.4 MHz | 15.1 to **21.4** MHz | 13.5 to 19.3 MHz | 5 to 20 MHz |
+| switcher share at 1.6 V | 98.0 % | 97.2 % | 98.7 % | 98.6 % | at least 95 % |
+
+Three crossings miss a row.
+
+- **ff_cold_wcs, switching frequency 21.4 MHz and ripple 61.8 mV at 1.6 V.**
+  The beta multiplier's current falls with both the wcs resistor and the
+  higher mobility, so the reference drops to 15.6 uA and the hysteresis with
+  it, while the fast devices shorten the loop delay. Both terms of
+  dI = 2 I_H + t_d VDD/L are then at their smallest. The ripple grows with
+  the switching frequency because more of each period is spent in the edge
+  spike. The mend is a hysteresis reference that does not fall with the
+  devices' speed, which changes the bias cell and the comparator together and
+  is not made yet. The case is listed in signoff/pending.
+- **ff_cold_wcs, sampler ratio -4.64 % at 3 sigma.** The same 30 seeds as at
+  tt give a wider spread with fast devices at -30 mA. It is listed with the
+  sampler's margin work.
+- **ff_hot_low, bandwidth 0.104 MHz.** The .ac fixture feeds sw through 1 uF,
+  which resonates with the 2.2 uH inductor near 107 kHz. With the least loop
+  gain of all the crossings (fast, hot devices at 3.0 V) the dip there reaches
+  3.08 dB, just past the 3 dB the measure looks for, and the measure reports
+  the dip instead of the roll-off near 300 MHz. The case is listed.
