@@ -11,11 +11,11 @@ xreplica_n replica ngate 0 0 sg13_hv_nmos w=30u l=0.5u ng=3
 vreplica replica 0 {venv}
 
 * BOARD
-* The switching stage is left out and sw is fed with the load's DC current, so sw
-* settles at its own average and the amplifier carries almost no DC current.
-xload out pa_load
+* The switching stage is left out and sw is fed with the load's DC current less iout,
+* so sw settles at its own average and the amplifier sources iout.
+xload out pa_load resistance={rload}
 xinductor sw out board_inductor
-isw 0 sw dc {venv/25}
+isw 0 sw dc {venv/rload - iout}
 csw sw 0 1u
 
 * AMPLIFIER DC CURRENT

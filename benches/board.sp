@@ -7,7 +7,7 @@ rparallel sw out 1119
 .ends board_inductor
 
 * PA DRIVER DRAIN LOAD
-.subckt pa_load out
-rload out 0 25
+.subckt pa_load out resistance=25
+rload out 0 {resistance}
 cload out 0 20p
 .ends pa_load

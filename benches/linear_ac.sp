@@ -2,6 +2,7 @@ linear amplifier closed-loop bandwidth and output impedance
 
 .include board.sp
 .param venv=1.6
+.param rload=25 iout=0
 
 * ENVELOPE SOURCE
 venv_src envsrc 0 dc {venv} ac 1

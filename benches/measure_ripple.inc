@@ -14,3 +14,20 @@ print fsw_mhz
 print ripple_mvpp
 print switcher_share_pct
 .endc
+
+* RIPPLE TERMS
+* The square part is the step in the mean of out between the halves of the period
+* with sw high and low. What the peak to peak holds beyond it is charged to the
+* edge spikes.
+.control
+let sw_high = v(sw) gt half
+let out_high = v(out) * sw_high
+let out_low = v(out) * (1 - sw_high)
+meas tran duty avg sw_high from=first_edge to=sixth_edge
+meas tran out_high_avg avg out_high from=first_edge to=sixth_edge
+meas tran out_low_avg avg out_low from=first_edge to=sixth_edge
+let ripple_square_mv = (out_high_avg / duty - out_low_avg / (1 - duty)) * 1000
+let ripple_spike_mv = ripple_mvpp - ripple_square_mv
+print ripple_square_mv
+print ripple_spike_mv
+.endc

@@ -84,8 +84,15 @@ xmon10 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
 * PMOS side, and an even split costs about 3 degrees of margin at ff_cold.
 xccp out cp1 cap_cmim w=20u l=20u $ 0.6 pF
 xrcp cp1 pgate gnd rppd w=2u l=1u
-xccn out cn1 cap_cmim w=50u l=50u $ 3.8 pF
+xccn out cn1 cap_cmim w=29u l=29u m=3 $ 3.8 pF
 xrcn cn1 ngate gnd rppd w=2u l=1u
+
+* OUTPUT SNUBBER
+* A light PA load leaves the output stage with a high gain near the unity-gain frequency,
+* and 20 pF alone gave about 3 degrees at ff_cold. The series RC loads out with about
+* 20 ohm from 50 MHz up and draws no DC current.
+xzr out zn gnd rppd w=30u l=2u $ 20 ohm
+xzc zn gnd cap_cmim w=30u l=30u m=151 $ 205 pF, the kit's MIM is at most 30 um a side
 
 * WIRE LOADS
 xcw1 out gnd cparasitic c=200f

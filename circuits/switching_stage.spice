@@ -26,13 +26,29 @@ xphs p_help p_buf pvdd pvdd sg13_hv_pmos w=400u l=0.4u ng=40
 xphd pgate pgate p_help pvdd sg13_hv_pmos w=500u l=0.4u ng=50 $ 1/16 replica, pull-up fades to 6 mA at 100 mA load
 
 * Slow the sw edges through a Miller capacitor. The replica pull-up keeps the gate fast below the plateau, and the plateau current it leaves scales with the inductor current.
-xcmil sw pgate cap_cmim w=60u l=60u
+xcmil sw pgate cap_cmim w=30u l=30u m=4 $ 5.4 pF
+
+* SW SENSE
+* Once pwm is low and sw has fallen below about 0.6 V, the PMOS carries less than the coil
+* current, so the NMOS is turned on at once and pgate is clamped to pvdd against the kick
+* of the Miller capacitor. Waiting for the gate sense left the NMOS body conducting for 5 ns
+* at ss_hot. The gate sense stays as the slow path for a coil current that does not pull
+* sw down.
+xswp sw_low pwm pvdd pvdd sg13_hv_pmos w=6u l=0.4u ng=1 $ ratioed against xswn
+xswn sw_low sw gnd gnd sg13_hv_nmos w=24u l=0.45u ng=2
+xswq sw_low pwm gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1
+xfan n_fast sw_low gnd gnd sg13_hv_nmos w=6u l=0.45u ng=1
+xfap n_fast sw_low pvdd pvdd sg13_hv_pmos w=12u l=0.4u ng=1
 
 * NMOS DRIVER
 xnd1n n_buf n_start gnd gnd sg13_hv_nmos w=25u l=0.45u ng=3
-xnd1p n_buf n_start pvdd pvdd sg13_hv_pmos w=60u l=0.4u ng=6
+xnd1s n_buf sw_low gnd gnd sg13_hv_nmos w=25u l=0.45u ng=3
+xnd1p n_hold n_start pvdd pvdd sg13_hv_pmos w=120u l=0.4u ng=12
+xnd1q n_buf sw_low n_hold pvdd sg13_hv_pmos w=120u l=0.4u ng=12
 xnd2n ngate n_buf gnd gnd sg13_hv_nmos w=100u l=0.45u ng=10 $ fast turn-off
-xnd2p ngate n_buf pvdd pvdd sg13_hv_pmos w=6u l=0.4u ng=1 $ slow turn-on adds falling-edge dead time
+xnd2p ngate n_buf pvdd pvdd sg13_hv_pmos w=6u l=0.4u ng=1 $ slow turn-on from the gate sense
+xnd3p ngate n_fast pvdd pvdd sg13_hv_pmos w=20u l=0.4u ng=2 $ fast turn-on from the sw sense
+xpcl pgate n_fast pvdd pvdd sg13_hv_pmos w=200u l=0.4u ng=20 $ pgate clamp
 
 * POWER SWITCHES
 xpsw sw pgate pvdd pvdd sg13_hv_pmos w=8000u l=0.4u ng=800 $ 0.92 ohm at ss_hot

@@ -30,6 +30,33 @@ test measures-ripple-3 {48 mA of a 64 mA load through the coil is 75%} -body {
     near [dict get [runDeck ripple_known.sp] switcher_share_pct] 75 0.1
 } -result ok
 
+test measures-ripple-4 {a 20 mV square with a 15 mV spike at the rising edge} -body {
+    set values [runDeck ripple_split_known.sp]
+    list [near [dict get $values ripple_square_mv] 20.8 0.2] [near [dict get $values ripple_spike_mv] 14.2 0.2]
+} -result {ok ok}
+
+test measures-dead-1 {3.2 ns below -0.4 V after the falling edge, 1.4 ns after the rising edge} -body {
+    set values [runDeck dead_time_known.sp]
+    list [near [dict get $values fall_body_ns] 3.2 0.1] [near [dict get $values rise_body_ns] 1.4 0.1] \
+        [near [dict get $values body_ns] 4.6 0.1]
+} -result {ok ok ok}
+
+test measures-dead-2 {7 mA through both switches at the rising edge over 4 mA at the falling edge} -body {
+    near [dict get [runDeck dead_time_known.sp] through_ma] 7 0.05
+} -result ok
+
+test measures-dead-3 {7 mA at the falling edge over 4 mA at the rising edge} -body {
+    near [dict get [runDeck dead_time_known_swapped.sp] through_ma] 7 0.05
+} -result ok
+
+test measures-dead-4 {no low-side current, no shoot-through figure} -body {
+    dict exists [runDeck dead_time_missing.sp] through_ma
+} -result 0
+
+test measures-missing-2 {a switching node that never moves gives no ripple terms} -body {
+    dict exists [runDeck ripple_flat.sp] ripple_square_mv
+} -result 0
+
 test measures-efficiency-1 {108.9 mW of 363 mW is 30%} -body {
     near [dict get [runDeck efficiency_known.sp] efficiency_pct] 30 0.01
 } -result ok
