@@ -53,12 +53,14 @@ xrepn3 dn ngate gnd gnd sg13_hv_nmos w=10u l=0.5u ng=1
 * PMOS FOLD MIRROR
 xfloorn dn vbn gnd gnd sg13_hv_nmos w=20u l=2u ng=2 $ 40 uA floor
 xcp1 dn vcp ap1 ap1 sg13_hv_pmos w=100u l=0.5u ng=10 $ drain hold, keeps ap1 near avdd - 0.4 V
-xmp1a ap1 gp avdd avdd sg13_hv_pmos w=50u l=0.8u ng=5 $ 3 x 40 um2 against VT and L mismatch
-xmp1b ap1 gp avdd avdd sg13_hv_pmos w=50u l=0.8u ng=5
-xmp1c ap1 gp avdd avdd sg13_hv_pmos w=50u l=0.8u ng=5
-xmp2a ap2 gp avdd avdd sg13_hv_pmos w=50u l=0.8u ng=5
-xmp2b ap2 gp avdd avdd sg13_hv_pmos w=50u l=0.8u ng=5
-xmp2c ap2 gp avdd avdd sg13_hv_pmos w=50u l=0.8u ng=5
+xmp1a ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4 $ 4 x 32 um2, four a side for a common-centroid row
+xmp1b ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
+xmp1c ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
+xmp1d ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
+xmp2a ap2 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
+xmp2b ap2 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
+xmp2c ap2 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
+xmp2d ap2 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
 xcp2 isense vcp ap2 ap2 sg13_hv_pmos w=100u l=0.5u ng=10
 
 * NMOS REPLICA DRAIN EQUALISER
@@ -74,13 +76,8 @@ xrnl1 rnl1 rnl1 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
 xrnl1m gp rnl1 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
 xrnl2 rnl2 rnl2 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
 xrnl2m rpl rnl2 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
-xccp gp zp cap_cmim w=38u l=38u $ 2.2 pF, the PMOS fold has less gm at the floor
+xccp1 gp zp cap_cmim w=27u l=27u $ 2.2 pF in two halves, the PMOS fold has less gm at the floor
+xccp2 gp zp cap_cmim w=27u l=27u $ the kit's MIM is at most 30 um a side
 xrzp zp dn gnd rppd w=1u l=1u $ 0.33 kohm
-
-* WIRE LOADS
-xcw1 isense gnd cparasitic c=40f
-xcw2 out gnd cparasitic c=30f
-xcw3 dp gnd cparasitic c=10f
-xcw4 dn gnd cparasitic c=10f
 
 .ends current_sampler
