@@ -117,3 +117,86 @@ each case, and says whether that check runs in CI now or comes later.
      - Now: project rows sampler_step_overshoot (at most 25%, still missed
        and listed) and sampler_step_settle (at most 25 ns), at every corner,
        0.8, 1.6 and 2.4 V and -30, 0 and +30 mA, on the schematic.
+
+Review of the first cut
+=======================
+
+The first cut was then read as netlists and waveforms (ripple runs at tt,
+ss_hot and ff_cold with the switch gates, pwm, isense and the coil and load
+currents), and the plan's sections on margins, layout and the model were
+reviewed with it. Findings V4, V5, V9 and V10 concern the model and are
+answered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At each falling sw edge the NMOS switch's body diode carried up to
+       105 mA with sw near -1 V for 4 ns at tt and about 6 ns at ss_hot,
+       because the NMOS gate waited for the PMOS gate sense and then rose
+       slowly. It costs efficiency, injects into the substrate and adds to
+       the loop delay where the switching frequency is lowest.
+     - serious
+     - An sw sense turns the NMOS on as soon as pwm is low and sw has fallen
+       below about 0.6 V, and clamps the PMOS gate against the Miller kick.
+     - Now: project rows falling_edge_dead_time (at most 2 ns with sw below
+       -0.4 V while pwm is low), sw_below_ground (at most 5 ns a period) and
+       shoot_through (at most 1 mA through both switches), ripple bench at
+       every corner and level.
+   * - V2
+     - With 20 pF and no resistive load the amplifier rang near 250 MHz and
+       oscillated while sourcing 30 mA. A backed-off PA driver draws far
+       less than 25 ohm would.
+     - serious
+     - Output snubber of 20 ohm and 205 pF from out to gnd.
+     - Now: project row phase_margin_light_load (at least 45 deg with
+       250 ohm and 20 pF, and with 20 pF alone, at 0.8, 1.6 and 2.4 V, every
+       corner). With 20 pF alone and 30 mA of DC the margin is 28.5 deg,
+       printed by the stretch row phase_margin_light_load_30ma.
+   * - V3
+     - The 55.6 mV ripple at ff_cold was mostly a 2 ns spike at the rising
+       sw edge, where the step of the inductor's parallel-resistance current
+       reaches the output faster than the amplifier answers. Slowing the
+       edges trades against V1 and the switching frequency.
+     - moderate
+     - The ripple bench now splits the ripple into its square part and the
+       rest. The spike set it at tt and ff_cold, the two were equal at
+       ss_cold and ss_hot. The snubber of V2 cut the spike by about a third
+       and left the square part and the edges as they were.
+     - Now: ripple row at every corner, and the ripple bench's
+       ripple_square_mv and ripple_spike_mv figures. Ripple at 0.8 and
+       2.4 V is printed and recorded in the README.
+   * - V6
+     - Once the comparator is drawn, the whole circuit simulates its
+       extracted netlist, so a fault that patches only its schematic changes
+       nothing that is simulated.
+     - serious
+     - The one-sided hysteresis fault patches the comparator's schematic and
+       its Magic script, and rebuilds the layout.
+     - Now: the faults check of signoff/babtrack.toml, which must fail
+       switcher_share with the extracted comparator.
+   * - V8
+     - A resistor drawn at the wrong length in the sampler would move
+       nothing that a met row judges, because its only resistors are the
+       nulling resistors, which carry no DC.
+     - serious
+     - The planted layout fault is a stray track end that runs the
+       comparator's vy net about 3 mm past the cell. DRC and LVS pass, and
+       only the extracted netlist carries its capacitance.
+     - Now: the faults check of signoff/current_comparator.toml, which must
+       fail comparator_delay_tt.
+   * - V11
+     - Eight PMOS devices have their bulk on their own source, so one n-well
+       at avdd fails LVS, and with three replica fingers one end of a row is
+       a drain, where a dummy is not shorted on every terminal.
+     - moderate
+     - Own-bulk PMOS devices sit in their own n-wells, and every dummy is
+       shorted on all terminals.
+     - Now: the lvs checks of signoff/current_sampler.toml and
+       signoff/current_comparator.toml.

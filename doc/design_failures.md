@@ -1,8 +1,9 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and
+Each entry is a failure met while building the design, with its cause and
 the fix that went in. Every figure here is from the schematic, at tt unless a
-corner is named. Block figures come from scratch decks of each block that are
+corner is named, except where an entry says that it comes from an extracted
+layout. Block figures come from scratch decks of each block that are
 not committed. Figures that name a bench come from `signoff sim
 signoff/babtrack.toml BENCH` runs of that bench.
 
@@ -25,6 +26,36 @@ signoff/babtrack.toml BENCH` runs of that bench.
 - **Phase margin lost between the two output gates.** The NMOS side has twice
   the gm of the PMOS side. Most of the Miller capacitance (3.8 of 4.4 pF) now
   goes to ngate, which gave back about 3 degrees at ff_cold.
+
+- **Unstable with 20 pF and no resistive load.** With the PA load removed the
+  loop had 3 to 10 degrees of phase margin at ff_cold, and -15.6 degrees while
+  sourcing 30 mA. Without the 25 ohm the output stage keeps a high gain near
+  its 250 MHz unity-gain frequency, and more Miller capacitance pushed
+  abs(Zout) at 10 MHz past its 1.4 ohm row (1.46 ohm at ss_hot). A series
+  snubber of 20 ohm (rppd) and 205 pF (cap_cmim) from out to gnd now loads the
+  output from about 50 MHz up and carries no DC. The worst margin with 20 pF
+  alone is 48.5 degrees (ff_cold, 2.4 V), and 60.6 degrees with the PA load.
+  The attempts, at ff_cold with 20 pF alone, from scratch .ac decks of the
+  stability bench:
+
+  | Snubber | Other change | Phase margin |
+  |---|---|---|
+  | 29 ohm, 38 pF | | 26.5 deg |
+  | 60 ohm, 38 pF | | 24.6 deg |
+  | 29 ohm, 100 pF | | 38.7 deg |
+  | 29 ohm, 163 pF | | 42.0 deg |
+  | 20 ohm, 163 pF | | 45.9 deg |
+  | 29 ohm, 163 pF | ngate Miller capacitor 25% larger | 48.2 deg, but Zout 1.46 ohm at ss_hot |
+  | 20 ohm, 163 pF | nulling resistor halved | 43.1 deg |
+  | 29 ohm, 200 pF | nulling resistor doubled | 18.2 deg |
+  | 20 ohm, 205 pF | | 48.3 deg (kept) |
+
+  While sourcing or sinking 30 mA into 20 pF alone the margin is still
+  28.5 degrees (ff_cold, 0.8 V, +30 mA). That case is held by a stretch row.
+- **MIM capacitors larger than the kit allows.** The kit's cap_cmim is at most
+  30 um a side, and the 50 um ngate Miller capacitor and the 60 um Miller
+  capacitor of the switching stage were larger. Both are now split with m at
+  the same value.
 
 ## Current sampler and comparator
 
@@ -82,6 +113,34 @@ signoff/babtrack.toml BENCH` runs of that bench.
   20 pF), with the inductor's share of the load current fed in as DC. The
   unloaded case itself stays listed as open.
 
+- **Comparator delay over its budget without the wire loads.** Once its
+  estimated wire loads were removed for the layout, the schematic gave 4.38 ns
+  at tt against the 4 ns budget. The small input inverter slews vx slowly
+  across the gap between the two followers. Scratch decks at tt gave 3.80 ns
+  with the inverter twice as wide, 3.62 ns at three times and 3.53 ns at four
+  times. The inverter is now three times as wide, which raises its current at
+  the trip point from 0.27 to 0.41 mA and the quiescent current from 6.37 to
+  6.50 mA.
+- **First drawn comparator at 3.99 ns (extracted, tt; 4.47 ns at ss_hot).**
+  The routing channel's tracks ran the whole width of the cell, with isense
+  beside vx (19 fF) and vx beside vy (10 fF). The tracks now end at their last
+  stub, isense runs between the supply tracks, and a supply stub separates the
+  signal stubs, which gave 3.63 ns.
+- **First DRC runs of the comparator.** Four rules failed, each mended in the
+  script:
+
+  | Rule | Cause | Fix |
+  |---|---|---|
+  | NW.b | PMOS n-wells 0.06 um apart | device gaps of 2.4 um, and 3.6 um beside the two PMOS whose bulk is not avdd |
+  | M1.e | wide rails alongside the generator's gate contact bars | rails 0.42 um away, with short links |
+  | M2.b | 0.02 um notches where via pads sat on narrower straps | straps widened to 0.4 um |
+  | V2.b | two stubs of one net landing 0.1 um apart | one shared via |
+
+- **A layout fault that nothing caught.** Placing vx beside isense in the
+  channel moved the extracted delay only from 3.63 to 3.68 ns. The delay
+  responds weakly to node capacitance (100 fF adds 0.18 ns on isense and about
+  0.35 ns on vx or vy), so the planted layout fault loads vy with about 200 fF.
+
 ## Switching stage
 
 - **0.1 ns sw edges and a 60 mA spike in the NMOS switch.** Nothing set the edge
@@ -95,6 +154,22 @@ signoff/babtrack.toml BENCH` runs of that bench.
 - **Pull-up stalling 1.6 V below pvdd.** The NMOS pass device of the fast
   pull-up loses its drive to body effect. It only pre-charges the gate now,
   and the replica pull-up takes it to the plateau.
+
+- **Body diode on for 5 ns at each falling sw edge (ss_hot).** The NMOS switch
+  waited for the sense inverter on the PMOS gate to trip near pvdd - abs(Vtp),
+  and a 6 um pull-up then took about 5 ns to raise its gate. An sw sense (a
+  ratioed gate on pwm and sw) now turns the NMOS on at once when pwm is low
+  and sw has fallen below about 0.6 V, and clamps the PMOS gate to pvdd
+  against the kick of the Miller capacitor. The time with sw below -0.4 V
+  while pwm is low went from 4.82 to 0.67 ns at ss_hot and 1.6 V (ripple
+  bench), and in a block deck with 100 mA from 5.2 to 1.0 ns.
+- **Shoot-through from a fast NMOS turn-on at light coil current.** In block
+  decks only: with the NMOS gate pull-up widened to 40 um, the PMOS gate sense
+  tripped at ff_cold while the PMOS still carried 15 mA, the NMOS pulled sw
+  down and the Miller capacitor pulled the PMOS gate 0.4 V lower, so 42 mA ran
+  through both switches at 30 mA of coil current. The fast path now comes only
+  from the sw sense, together with the gate clamp, which leaves 0.8 mA at
+  30 mA and 3.2 mA at 10 mA of coil current (7.8 mA in the first cut).
 
 ## Bias cell
 
