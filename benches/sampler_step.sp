@@ -7,7 +7,7 @@ babtrack sampler step settling after a 2 mA load step
 istep out 0 pwl(0 0 3u 0 3.001u 2m)
 
 .save i(vamp) i(vsense)
-.tran 0.1n 3.2u 0 0.2n uic
+.tran 0.1n 3.2u 0 0.5n uic
 
 .control
 run

@@ -181,6 +181,22 @@ answered with it.
        its Magic script, and rebuilds the layout.
      - Now: the faults check of signoff/babtrack.toml, which must fail
        switcher_share with the extracted comparator.
+   * - V7
+     - The replica area is tied to the output pair: 1500 um by 0.5 um over
+       N = 50 is 15 um2 a replica, against the 40 um2 that the NMOS
+       replica's share of the mismatch budget needs. A smaller N drops the
+       hysteresis in amplifier current and raises the switching frequency
+       at ff_cold, unless the comparator changes with it.
+     - serious
+     - Mismatch was turned on one device group at a time. The NMOS replica
+       dominates at -30 mA (sigma 1.08 % of 1.26 %). Only the NMOS half
+       moved to 1:25, with a 2:1 fold to isense, so N stays 50 at isense and
+       the comparator, the ratio measure and the .ac fixture's PMOS replica
+       are unchanged. The fixture's NMOS replica load doubled.
+     - Now: sampler_ratio_error (30 seeds on the extracted sampler) in
+       signoff/current_sampler.toml and signoff/babtrack.toml, sampler_range
+       at every corner, quiescent_current. Later: make mismatch with 300
+       seeds at every corner.
    * - V8
      - A resistor drawn at the wrong length in the sampler would move
        nothing that a met row judges, because its only resistors are the

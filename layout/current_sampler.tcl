@@ -175,16 +175,20 @@ mos xrpt pmos 10 2 4 rsp ib_smp avdd avdd
 # fold mirror, common centroid between dummies, and its drain holds
 mos xdmp1 pmos 10 0.8 1 avdd avdd avdd avdd
 mos xmp1a pmos 10 0.8 4 ap1 gp avdd avdd
-mos xmp2a pmos 10 0.8 4 ap2 gp avdd avdd
-mos xmp2b pmos 10 0.8 4 ap2 gp avdd avdd
 mos xmp1b pmos 10 0.8 4 ap1 gp avdd avdd
-mos xmp2c pmos 10 0.8 4 ap2 gp avdd avdd
+mos xmp2a pmos 10 0.8 4 ap2 gp avdd avdd
 mos xmp1c pmos 10 0.8 4 ap1 gp avdd avdd
 mos xmp1d pmos 10 0.8 4 ap1 gp avdd avdd
+mos xmp2b pmos 10 0.8 4 ap2 gp avdd avdd
+mos xmp2c pmos 10 0.8 4 ap2 gp avdd avdd
+mos xmp1e pmos 10 0.8 4 ap1 gp avdd avdd
+mos xmp1f pmos 10 0.8 4 ap1 gp avdd avdd
 mos xmp2d pmos 10 0.8 4 ap2 gp avdd avdd
+mos xmp1g pmos 10 0.8 4 ap1 gp avdd avdd
+mos xmp1h pmos 10 0.8 4 ap1 gp avdd avdd
 mos xdmp2 pmos 10 0.8 1 avdd avdd avdd avdd
 mos xcp2 pmos 10 0.5 10 isense vcp ap2 ap2
-mos xcp1 pmos 10 0.5 10 dn vcp ap1 ap1
+mos xcp1 pmos 10 0.5 20 dn vcp ap1 ap1
 
 # NMOS replica's equaliser, PMOS half
 mos xrpl1 pmos 10 0.5 1 rpl rpl avdd avdd
@@ -223,9 +227,9 @@ mos xrn1 nmos 10 1 1 rpl dn rsn gnd
 
 # NMOS replica between dummies, and its floor
 mos xdrn1 nmos 10 0.5 1 gnd gnd gnd gnd
-mos xrepn nmos 10 0.5 3 dn ngate gnd gnd
+mos xrepn nmos 10 0.5 6 dn ngate gnd gnd
 mos xdrn2 nmos 10 0.5 1 gnd gnd gnd gnd
-mos xfloorn nmos 10 2 2 dn vbn gnd gnd
+mos xfloorn nmos 10 2 4 dn vbn gnd gnd
 
 # fold mirror, common centroid between dummies, and its drain holds
 mos xdmn1 nmos 10 1.2 1 gnd gnd gnd gnd

@@ -105,14 +105,22 @@ The main job runs the modulator on the 16-tone high-PAPR envelope at the
 typical corner and prints its figures (tracking error, delay and the start-up
 guards):
 
+    make layout
     make papr
 
-The tests of the project's own measurements and generators:
+`make layout` draws the sampler and the comparator with Magic from the
+scripts in `layout/` and writes `build/layout/CELL.gds`, which every
+configuration extracts. The tests of the project's own measurements and
+generators:
 
     make test
 
 It ends with a line `N passed, N failed`. `make bench BENCH=ripple CORNER=ss_hot`
-runs any one bench at one corner, and `make signoff` runs the whole sign-off.
+runs any one bench at one corner, and `make signoff` runs the whole sign-off of
+the modulator. Two longer runs stay outside CI and are recorded in `doc/`:
+`make crossed` (each block's shortest bench at the crossed corners) and
+`make mismatch` (the sampler with 300 seeds at every corner). `make plots`
+renders the layout pictures in `doc/`.
 
 ## Tools
 
@@ -120,14 +128,18 @@ The project needs these tools, which come with the machine image, together
 with make, Tcl 8.6 and tcllib from Debian:
 
 - `signoff`, the sign-off command. It runs every bench at every corner and
-  mismatch sample and holds each figure to the specification. Its last line is
-  the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-  that everything that failed is listed in `signoff/pending`.
-- ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT`.
+  mismatch sample, checks the drawn cells' DRC and LVS, and holds each figure
+  to the specification. Its last line is the verdict, and only `SIGNOFF PASS`
+  is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+  `signoff/pending`.
+- ngspice 45 with OSDI, Magic 8.3 and KLayout 0.30, and the IHP SG13G2 kit
+  under `$PDK_ROOT`. The sampler's layout script adds one layer to its GDS with
+  the klayout Python module (`$PYTHON_EXE`, else `python3`).
 
-`.ci/run` installs the Debian packages, rebuilds the generated envelope,
-runs `make test` and then `signoff run` on every configuration in `signoff/`,
-prints `signoff/pending`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`.ci/run` installs the Debian packages, rebuilds the generated envelope, draws
+the two cells, runs `make test` and then `signoff run` on every configuration
+in `signoff/`, prints `signoff/pending`, and fails on `SIGNOFF FAIL` or
+`SIGNOFF ERROR`.
 
 ## Layout of the project
 
@@ -135,7 +147,9 @@ prints `signoff/pending`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 |---|---|
 | circuits/ | one block a file, and the top level `babtrack.spice` |
 | benches/ | the ngspice decks, the board file and the shared measure sections |
-| scripts/ | Tcl measurements and the envelope generator |
-| signoff/ | the configuration, the copied locked limits and the pending list |
+| layout/ | Magic Tcl scripts of the drawn sampler and comparator |
+| scripts/ | Tcl measurements, the envelope generator and the layout renderer |
+| signoff/ | the configurations, the copied locked limits and the pending list |
+| corners/ | the crossed-corner configuration, run outside CI |
 | tests/ | unit tests, `cases/` (our own inputs), `faults/` (planted faults) |
-| doc/ | design review, design notes |
+| doc/ | design review, design notes, crossed corners, layout pictures |

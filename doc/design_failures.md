@@ -111,7 +111,66 @@ signoff/babtrack.toml BENCH` runs of that bench.
   rings near 250 MHz and oscillates at +30 mA, so the ratio bench could average
   over an oscillation. The sampler benches now carry the PA load (25 ohm and
   20 pF), with the inductor's share of the load current fed in as DC. The
-  unloaded case itself stays listed as open.
+  unloaded case was later answered by the output snubber (linear amplifier,
+  above).
+- **Sampler ratio error past its limit on the extracted sampler.** The first
+  drawn sampler gave +4.81 % at -30 mA (upper 3 sigma bound of 30 seeds, tt,
+  sigma 1.47 %) and 5.67 % at ff_cold, where the schematic had given 3.63 %.
+  The extracted netlist has the same nominal error (+0.12 %) and the same
+  mismatch per device, and 90 seeds of it give about 4.2 %, so the row is
+  marginal by design and a 30-seed draw passes or fails it largely by chance.
+  Mismatch was turned on one group at a time in scratch copies of the sampler
+  bench (schematic, tt, 30 seeds, mm_ok = 0 on every other device):
+
+  | Group | sigma at +30 mA | sigma at -30 mA |
+  |---|---|---|
+  | replicas | 0.50 % | 1.08 % |
+  | fold mirrors | 0.52 % | 0.43 % |
+  | amplifier output pair | 0.31 % | 0.35 % |
+  | drain-hold pairs, their loads and tails | 0.03 % | 0.09 % |
+  | cascodes | 0.07 % | 0.03 % |
+  | floor sources | 0.05 % | 0.05 % |
+  | bias | 0.07 % | 0.08 % |
+  | every device | 0.71 % | 1.26 % |
+
+  The NMOS replica (three of the output NMOS's 10 um by 0.5 um fingers,
+  15 um2) sets the -30 mA side, and its area is tied to the output pair at
+  N = 50. With replicas and output pair alone the -30 mA bound is already
+  3.23 %, so no sizing of the sampler's other devices reaches the +-3 % aim.
+  The NMOS half now samples at 1:25 (six fingers) and folds through a 2:1
+  PMOS mirror, so isense still carries 1:50 and the comparator, the ratio
+  measure and the PMOS half are unchanged. The NMOS floor went to 80 uA, which
+  folds to the PMOS half's 40 uA and cancels at isense. The extracted sigma at
+  -30 mA fell from 1.47 % to 1.05 % at tt, and the 3 sigma bounds are now
+  -3.02 / +3.26 % at tt and -3.60 / +3.91 % at ff_cold (`signoff run
+  signoff/current_sampler.toml`, and `signoff sim` of the same bench at the
+  other corners). The +-3 % aim is still missed at -30 mA.
+- **Input side of the 2:1 fold in triode at 2.4 V.** The first 2:1 fold put
+  four mirror devices on the input and two on the output, with the output
+  cascode halved, so the input ran at twice the old current density.
+  sampler_range then read +13.7 % at ss_hot, -30 mA and 2.4 V (limit 10 %,
+  +2.9 % before). With out at 2.4 V on a 3.0 V supply only 0.6 V is left for
+  the mirror and its cascode, and the input mirror fell into triode (0.26 V
+  across it). The fold is now eight devices on the input and four on the
+  output, all of the old unit, with the input cascode doubled, so each side
+  keeps the old density and the point reads +2.93 % again. Widening only the
+  cascodes gave +7.5 %, still with the mirror in triode.
+- **Extracted sampler wiring larger than estimated.** The removed wire loads
+  were 10 fF on dp and dn, 40 fF on isense and 30 fF on out. The drawn cell
+  has 73 fF on dp, 99 fF on dn, 59 fF on isense, 62 fF on out and 163 fF on
+  each fold-mirror gate.
+- **No rppd in the drawn sampler's LVS.** Magic writes rppd without the
+  EXTBlock layer, so the kit's LVS sees plain poly. The layout script adds
+  EXTBlock over each resistor's poly after writing the GDS.
+- **Nulling nets joined in LVS.** The three MIM capacitors were placed edge to
+  edge and their Metal5 bottom plates merged. They are now 2 um apart.
+- **Metal2 area errors in the sampler (29 of M2.d).** The short Metal2 piece
+  from each NMOS tap ring up to Metal3 and Metal4 was 0.12 um2. Those pads are
+  now 0.74 to 0.82 um long.
+- **PMOS fold mirror with no common-centroid order in one row.** Three devices
+  a side cannot be placed symmetrically in one row, so the mirror became four
+  devices a side of 40 um at 0.8 um (1a 2a 2b 1b 2c 1c 1d 2d), and the
+  2.2 pF capacitor, over the kit's 30 um limit, became two of 27 um.
 
 - **Comparator delay over its budget without the wire loads.** Once its
   estimated wire loads were removed for the layout, the schematic gave 4.38 ns
