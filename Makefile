@@ -41,7 +41,7 @@ build/layout/%.gds: layout/%.tcl
 plots: layout
 	for cell in $(DRAWN); do \
 	    klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds \
-	        -rd png=doc/$$cell.png -rd width=640 || exit 1; \
+	        -rd png=doc/$$cell.png -rd width=1000 || exit 1; \
 	done
 
 # TESTS

@@ -58,3 +58,22 @@ Three crossings miss a row.
   gain of all the crossings (fast, hot devices at 3.0 V) the dip there reaches
   3.08 dB, just past the 3 dB the measure looks for, and the measure reports
   the dip instead of the roll-off near 300 MHz. The case is listed.
+
+## Second run, at the two missed cases
+
+After the switching stage's sw sense, the amplifier's output snubber and the
+drawn comparator (commit 817b3cc, extracted comparator, sampler still on its
+first-cut schematic), the two cases that depend on those blocks were run
+again with `signoff sim corners/crossed.toml BENCH --corner CORNER`.
+
+| Figure | Crossing | First run | Second run | Limit |
+|---|---|---|---|---|
+| switching frequency at 1.6 V | ff_cold_wcs | 21.4 MHz | **22.5 MHz** | at most 20 MHz |
+| ripple at 0.8 / 1.6 / 2.4 V | ff_cold_wcs | 62.9 / 61.8 / 63.3 mV | 44.0 / 45.2 / 46.9 mV | at most 60 mV at 1.6 V |
+| bandwidth | ff_hot_low | 0.104 MHz | **0.104 MHz** | at least 10 MHz |
+
+The snubber mended the ripple at ff_cold_wcs. The switching frequency rose,
+because the shorter falling-edge dead time shortens the loop delay, and stays
+listed. The bandwidth case is unchanged and stays listed. The sampler's ratio
+error at ff_cold_wcs was not run again after its NMOS half moved to 1:25, so
+its first-run figure stands in signoff/pending.
