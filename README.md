@@ -4,9 +4,10 @@ babtrack is a hybrid envelope-tracking supply modulator IP for IHP SG13G2,
 built from sg13_hv devices. It drives the drain of the PA driver in a 2 GHz
 transmitter from a 3.0 to 3.6 V supply, between -20 and 85 C, into 25 ohm in
 parallel with 20 pF. A class-AB linear amplifier in unity gain sets the output
-from the envelope. A 1:50 replica of its output pair copies the amplifier's
-output current into a hysteretic current comparator, which drives the power
-switches directly. The switcher carries the slow, large part of the load
+from the envelope. Replicas of its output pair copy the amplifier's output
+current, scaled by 1/50, into a hysteretic current comparator, which drives
+the power switches directly. The PMOS replica is 1:50, and the NMOS replica
+is 1:25 with a 2:1 fold, which halves its mismatch variance. The switcher carries the slow, large part of the load
 current through an off-chip inductor, and the amplifier supplies the fast
 remainder and absorbs the inductor ripple. There is no sense resistor,
 transimpedance stage or reference voltage in the loop.
@@ -21,7 +22,7 @@ transimpedance stage or reference voltage in the loop.
                           v        v                  |
                  +-----------------+ isense +--------------------+ pwm +-----------------+
                  | current_sampler |------->| current_comparator |---->| switching_stage |
-                 | 1:50 replicas,  |        | push-pull, +-180 uA|     | drivers, dead   |
+                 | replicas, 1:50  |        | push-pull, +-180 uA|     | drivers, dead   |
                  | folded mirrors  |        | hysteresis         |     | time            |
                  +-----------------+        +--------------------+     +-----------------+
  bias_cell (beta multiplier with start-up) feeds ib_amp, ib_smp, ib_cmp
@@ -30,63 +31,86 @@ transimpedance stage or reference voltage in the loop.
 ## Results
 
 All figures below come from one run: `bash .ci/run` in a clean clone of
-commit 2543c71 on 2026-12-20 (`signoff run signoff/babtrack.toml`, verdict
-SIGNOFF OPEN). Every block was simulated from its schematic netlist with
-estimated wire loads. Nothing is drawn or extracted yet, so the rows that the
-specification judges on the extracted core (tracking_error,
-sampler_ratio_error) are met on the schematic only. The sampler's mismatch row
-uses 30 fixed seeds at tt. The corners are tt, ss_cold, ss_hot and ff_cold of
-the locked limits. Where a row runs at several levels or currents, the tt column
-holds the worst of them at tt.
+commit 49aa5c5 on 2026-12-20, with an empty HOME. The sampler and the
+comparator are drawn, and every configuration simulates their extracted
+netlists (Magic, capacitance only). The amplifier, switching stage and bias
+cell are still schematic, with estimated wire loads, and so are the wires
+between the blocks at the top level. A whole-circuit row is therefore judged
+on the extracted core with the rest on its schematic. The corners are tt,
+ss_cold, ss_hot and ff_cold of the locked limits, and the sampler's mismatch
+row uses 30 fixed seeds at tt. Where a row runs at several levels or
+currents, the tt column holds the worst of them at tt. The margin is the
+distance from the worst figure to the nearer bar, in the row's unit.
 
-Rows of the locked limits:
+Rows of the locked limits (`signoff/babtrack.toml`, verdict SIGNOFF OPEN):
 
-| Row | Limit | tt | Worst over corners (where) | Status |
-|---|---|---|---|---|
-| tracking_error | at most 3 % | 0.554 | 0.6471 (ss_hot) | met |
-| bandwidth | at least 10 MHz | 317.7 | 221 (ss_hot) | met |
-| ripple | at most 60 mV | 49.61 | 55.57 (ff_cold venv=1.6) | met |
-| efficiency | at least 45 % | 70.25 | 68.11 (ff_cold) | met |
-| quiescent_current | at most 8 mA | 6.369 | 6.369 (tt) | met |
-| sampler_ratio_error | at least -4, at most 4 % | -3.957 | -3.957 (tt iout=-0.03, 3sigma of 30 samples) | met |
-| model_agreement | at least -0.5, at most 0.5 % | | | not built yet |
-| bandwidth_stretch | at least 20 MHz | 317.7 | 221 (ss_hot) | met (stretch) |
-| efficiency_stretch | at least 60 % | 70.25 | 70.25 (tt) | met (stretch) |
-| papr_tracking | at most 3 % | 0.6325 | 0.6325 (tt) | met |
-| switcher_share | at least 95 % | 98.31 | 97.14 (ss_hot venv=1.6) | met |
-| switching_frequency | at least 5, at most 20 MHz | 15.93 | 6.206 (ss_hot venv=2.4) | met |
-| phase_margin | at least 45 deg | 57.74 | 48.9 (ff_cold venv=2.4) | met |
-| startup | at most 10 us | 0 | 0 (tt ramp=1e-06) | met |
+| Row | Limit | tt | Worst over corners (where) | Margin | Status |
+|---|---|---|---|---|---|
+| tracking_error | at most 3 % | 0.544 | 0.645 (ss_hot) | 2.36 | met |
+| bandwidth | at least 10 MHz | 145 | 100.1 (ss_hot) | 90.1 | met |
+| ripple | at most 60 mV | 40.76 | 41.12 (ff_cold, 1.6 V) | 18.9 | met |
+| efficiency | at least 45 % | 71.32 | 68.47 (ff_cold) | 23.5 | met |
+| quiescent_current | at most 8 mA | 6.608 | 6.608 (tt) | 1.39 | met |
+| sampler_ratio_error | within 4 % | 3.261 | 3.261 (tt, -30 mA, 3 sigma of 30) | 0.74 | met |
+| model_agreement | within 0.5 % | | | | not built yet |
+| bandwidth_stretch | at least 20 MHz | 145 | 100.1 (ss_hot) | 80.1 | met (stretch) |
+| efficiency_stretch | at least 60 % | 71.32 | 71.32 (tt) | 11.3 | met (stretch) |
+| papr_tracking | at most 3 % | 0.604 | 0.604 (tt) | 2.40 | met |
+| switcher_share | at least 95 % | 98.52 | 97.46 (ss_hot, 1.6 V) | 2.46 | met |
+| switching_frequency | 5 to 20 MHz | 16.25 | 6.362 (ss_hot, 2.4 V) | 1.36 | met |
+| phase_margin | at least 45 deg | 64.56 | 60.55 (ff_cold, 2.4 V) | 15.5 | met |
+| startup | at most 10 us | 0 | 0 | 10 | met |
 
-The project's own rows (start-up guards, the bias point of the .ac benches,
-the sampler at the ends of the range and its step settling, and ripple at
-ss_hot with a 3.6 V supply):
+The drawn cells' own configurations (verdict SIGNOFF PASS for both, DRC with
+zero errors and an LVS match, every figure from the extracted netlist):
 
-| Row | Limit | tt | Worst over corners (where) | Status |
-|---|---|---|---|---|
-| tracking_start_bias | at least 5 uA | 19.93 | 15.39 (ss_cold) | met |
-| tracking_start_error | at most 50 mV | 9.721 | 9.721 (tt) | met |
-| papr_start_bias | at least 5 uA | 19.94 | 19.94 (tt) | met |
-| papr_start_error | at most 50 mV | 16.21 | 16.21 (tt) | met |
-| ripple_start_bias | at least 5 uA | 19.93 | 15.39 (ss_cold venv=1.6) | met |
-| ripple_start_error | at most 50 mV | 10.78 | 10.78 (tt venv=1.6) | met |
-| quiescent_start_bias | at least 5 uA | 19.94 | 19.94 (tt) | met |
-| quiescent_start_error | at most 50 mV | 0.06805 | 0.06805 (tt) | met |
-| quiescent_pwm_at_rail | at most 10 % | 0 | 0 (tt) | met |
-| linear_ac_amplifier_current | at most 2 mA | 0.002711 | 0.00374 (ff_cold) | met |
-| stability_amplifier_current | at most 2 mA | 0.003691 | 0.007437 (ss_hot venv=2.4) | met |
-| output_impedance | at most 1.4 ohm | 0.9348 | 1.326 (ss_hot) | met |
-| sampler_range | at least -10, at most 10 % | -0.7777 | 3.19 (ss_hot iout=-0.03 venv=2.4) | met |
-| sampler_step_overshoot | at most 25 % | 38.76 | 40.3 (ss_cold iout=0 venv=1.6) | missed |
-| sampler_step_settle | at most 25 ns | 14.1 | 21.24 (ss_hot iout=0 venv=2.4) | met |
-| ripple_ss_hot_high_supply | at most 60 mV | not run at tt | 52.27 (ss_hot vdd=3.6 venv=1.6) | met |
+| Row | Limit | tt | Worst over corners (where) | Margin | Status |
+|---|---|---|---|---|---|
+| sampler_ratio_error (current_sampler) | within 4 % | 3.261 | 3.261 (tt, -30 mA, 3 sigma of 30) | 0.74 | met |
+| hysteresis_half_width | 126 to 232 uA | 169.1 | 168.5 (ss_cold) | 42.5 | met |
+| hysteresis_center | within 64 uA | 1.976 | 2.067 (ss_hot) | 61.9 | met |
+| comparator_delay_tt | at most 4 ns | 3.64 | 3.64 (tt) | 0.36 | met |
+| comparator_delay | at most 7 ns | 3.64 | 4.075 (ss_hot) | 2.92 | met |
 
-Two figures are open and listed in `signoff/pending`. The model row waits for
-the Verilog-A model, and the sampler's step overshoot is still 40.3% against
-25% after three attempts (see `doc/design_failures.md`). The ripple row is
-judged at 1.6 V only. In the same run the ripple reached 64.0 mV at 2.4 V and
-61.5 mV at 0.8 V on ss_cold, 58.9 mV at 0.8 V on tt, and no row holds those
-levels.
+The drawn sampler is 24,250 um2 and the comparator 3,739 um2
+(`doc/current_sampler.png`, `doc/current_comparator.png`, rendered by
+`make plots`).
+
+The project's own rows in `signoff/babtrack.toml` (start-up guards, the bias
+point of the .ac benches, the sampler at the ends of the range and its step
+response, ripple at ss_hot with a 3.6 V supply, dead time and light-load
+stability):
+
+| Row | Limit | tt | Worst over corners (where) | Margin | Status |
+|---|---|---|---|---|---|
+| tracking_start_bias | at least 5 uA | 19.93 | 15.40 (ss_cold) | 10.4 | met |
+| tracking_start_error | at most 50 mV | 10.47 | 10.47 (tt) | 39.5 | met |
+| papr_start_bias | at least 5 uA | 19.96 | 19.96 (tt) | 15.0 | met |
+| papr_start_error | at most 50 mV | 10.18 | 10.18 (tt) | 39.8 | met |
+| ripple_start_bias | at least 5 uA | 19.93 | 15.39 (ss_cold, 2.4 V) | 10.4 | met |
+| ripple_start_error | at most 50 mV | 13.78 | 17.94 (ss_hot, 0.8 V) | 32.1 | met |
+| quiescent_start_bias | at least 5 uA | 19.94 | 19.94 (tt) | 14.9 | met |
+| quiescent_start_error | at most 50 mV | 0.068 | 0.068 (tt) | 49.9 | met |
+| quiescent_pwm_at_rail | at most 10 % | 0 | 0 (tt) | 10 | met |
+| linear_ac_amplifier_current | at most 2 mA | 0.0027 | 0.0037 (ff_cold) | 2.0 | met |
+| stability_amplifier_current | at most 2 mA | 0.0037 | 0.0074 (ss_hot, 2.4 V) | 1.99 | met |
+| output_impedance | at most 1.4 ohm | 0.952 | 1.359 (ss_hot) | 0.041 | met |
+| sampler_range | within 10 % | -0.781 | 2.932 (ss_hot, -30 mA, 2.4 V) | 7.07 | met |
+| sampler_step_overshoot | at most 25 % | 41.23 | 45.38 (ff_cold, 0 mA, 1.6 V) | -20.4 | missed, listed |
+| sampler_step_settle | at most 25 ns | 15.25 | 21.21 (ss_hot, 0 mA, 2.4 V) | 3.79 | met |
+| ripple_ss_hot_high_supply | at most 60 mV | not run at tt | 44.02 (ss_hot, 3.6 V) | 16.0 | met |
+| falling_edge_dead_time | at most 2 ns | 0.504 | 0.996 (ss_hot, 2.4 V) | 1.00 | met |
+| sw_below_ground | at most 5 ns | 2.584 | 4.34 (ss_hot, 2.4 V) | 0.66 | met |
+| shoot_through | at most 1 mA | 0.000002 | 0.000006 (ss_hot, 0.8 V) | 1.00 | met |
+| phase_margin_light_load | at least 45 deg | 53.3 | 48.4 (ff_cold, 20 pF alone, 2.4 V) | 3.4 | met |
+| phase_margin_light_load_30ma | at least 45 deg | 32.8 | 28.42 (ff_cold, +30 mA, 0.8 V) | -16.6 | missed (stretch) |
+
+The open items are in `signoff/pending`. The model row waits for the
+Verilog-A model. The sampler's step overshoot is still missed after three
+recorded attempts (`doc/design_failures.md`), and its figure now includes the
+output snubber's current, which the replicas copy but the bench's reference
+leaves out. Three crossed-corner cases are listed (`doc/crossed_corners.md`).
+The ripple terms at each corner are in `doc/ripple.md`.
 
 ## Ports
 
