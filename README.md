@@ -31,7 +31,8 @@ transimpedance stage or reference voltage in the loop.
 ## Results
 
 All figures below come from one run: `bash .ci/run` in a clean clone of
-commit 49aa5c5 on 2026-12-20, with an empty HOME. The sampler and the
+commit 49aa5c5 on 2026-12-20, with an empty HOME, which took 52 minutes on
+8 cores (the three configurations side by side). The sampler and the
 comparator are drawn, and every configuration simulates their extracted
 netlists (Magic, capacitance only). The amplifier, switching stage and bias
 cell are still schematic, with estimated wire loads, and so are the wires
@@ -105,7 +106,10 @@ stability):
 | phase_margin_light_load | at least 45 deg | 53.3 | 48.4 (ff_cold, 20 pF alone, 2.4 V) | 3.4 | met |
 | phase_margin_light_load_30ma | at least 45 deg | 32.8 | 28.42 (ff_cold, +30 mA, 0.8 V) | -16.6 | missed (stretch) |
 
-The open items are in `signoff/pending`. The model row waits for the
+Both planted faults were caught in that run: one_sided_hysteresis failed
+switcher_share (91.3 % at ss_hot) on the extracted comparator, and
+runaway_vy_track failed comparator_delay_tt (4.32 ns at tt). The open items are in
+`signoff/pending`. The model row waits for the
 Verilog-A model. The sampler's step overshoot is still missed after three
 recorded attempts (`doc/design_failures.md`), and its figure now includes the
 output snubber's current, which the replicas copy but the bench's reference
