@@ -73,21 +73,26 @@ mismatch: layout
 	done | tee build/mismatch/summary.txt
 
 # CROSSED CORNERS
-# Each block's shortest bench once at each crossing, outside CI. A bench that
-# fails to run is reported and the loop goes on, so every result is recorded.
+# Each block's shortest bench once at each crossing, outside CI. The four
+# crossings run side by side with CROSSED_JOBS cores each, and the benches of
+# one crossing one after another. A bench that fails to run is reported and the
+# loop goes on, so every result is recorded.
 CROSSED         := ff_hot_low ss_hot_bcs ff_cold_wcs ss_cold_high
 CROSSED_BENCHES := startup linear_ac stability sampler sampler_step ripple
+CROSSED_JOBS    ?= 3
 
 crossed:
+	rm -rf build/crossed
 	mkdir -p build/crossed
 	for corner in $(CROSSED); do \
 	    for bench in $(CROSSED_BENCHES); do \
-	        signoff sim corners/crossed.toml $$bench --corner $$corner -j $(JOBS) \
+	        signoff sim corners/crossed.toml $$bench --corner $$corner -j $(CROSSED_JOBS) \
 	            --out build/crossed/$$bench-$$corner > build/crossed/$$bench-$$corner.log 2>&1 \
 	            || echo "crossed: $$bench at $$corner missed a row or did not run (see its log)"; \
 	        grep '^row ' build/crossed/$$bench-$$corner.log | sed "s/^/$$corner: /"; \
-	    done; \
-	done | tee build/crossed/summary.txt
+	    done > build/crossed/$$corner.txt & \
+	done; wait
+	cat $(CROSSED:%=build/crossed/%.txt) | tee build/crossed/summary.txt
 
 clean:
 	rm -rf build

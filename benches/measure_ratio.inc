@@ -1,8 +1,10 @@
 * SAMPLER RATIO
-* isense carries -i_out/50, so a perfect sampler gives zero.
+* isense carries -i_out/50, so a perfect sampler gives zero. The supply and bias ramps end
+* at 1 us, and both currents are still by 1.5 us to seven digits (ss_cold, 30 mA either way),
+* so the mean is taken from 2 to 2.5 us.
 .control
-meas tran iout_a avg i(vamp) from=3.5u to=4u
-meas tran isense_a avg i(vsense) from=3.5u to=4u
+meas tran iout_a avg i(vamp) from=2u to=2.5u
+meas tran isense_a avg i(vsense) from=2u to=2.5u
 let ratio_error_pct = (-50 * isense_a / iout_a - 1) * 100
 print ratio_error_pct
 .endc

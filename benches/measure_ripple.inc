@@ -1,9 +1,12 @@
 * SWITCHING FIGURES
-* Five whole switching periods from 2.5 us, so averages carry no partial ripple.
+* Five whole switching periods from the first rising edge after 2 us, so averages carry
+* no partial ripple. The circuit repeats itself from 2 us on (a window from 2.5 us gave
+* the same figures at tt and ss_hot). The ripple run ends at 3.25 us, which holds six
+* periods down to 4.8 MHz, below the 5 MHz row.
 .control
 let half = v(avdd)[length(v(avdd)) - 1] / 2
-meas tran first_edge when v(sw)=$&half rise=1 from=2.5u
-meas tran sixth_edge when v(sw)=$&half rise=6 from=2.5u
+meas tran first_edge when v(sw)=$&half rise=1 from=2u
+meas tran sixth_edge when v(sw)=$&half rise=6 from=2u
 let fsw_mhz = 5 / (sixth_edge - first_edge) / 1e6
 meas tran ripple_v pp v(out) from=first_edge to=sixth_edge
 let ripple_mvpp = ripple_v * 1000

@@ -3,10 +3,10 @@
 * figure is the overshoot of isense beyond that of -i_out/50, because the replicas
 * follow the amplifier's own ringing and only the excess belongs to the local loops.
 .control
-meas tran sense_before avg i(vsense) from=2.95u to=3u
-meas tran sense_after avg i(vsense) from=3.17u to=3.2u
-meas tran amp_before avg i(vamp) from=2.95u to=3u
-meas tran amp_after avg i(vamp) from=3.17u to=3.2u
+meas tran sense_before avg i(vsense) from=1.95u to=2u
+meas tran sense_after avg i(vsense) from=2.17u to=2.2u
+meas tran amp_before avg i(vamp) from=1.95u to=2u
+meas tran amp_after avg i(vamp) from=2.17u to=2.2u
 
 * A step under 20 uA means the sampler missed it, so no figure is printed.
 let sense_step = sense_after - sense_before
@@ -14,13 +14,13 @@ let amp_step = amp_after - amp_before
 if abs(sense_step) > 20e-6
   let sense_norm = (i(vsense) - sense_before) / sense_step
   let amp_norm = (i(vamp) - amp_before) / amp_step
-  meas tran sense_peak max sense_norm from=3u to=3.2u
-  meas tran amp_peak max amp_norm from=3u to=3.2u
+  meas tran sense_peak max sense_norm from=2u to=2.2u
+  meas tran amp_peak max amp_norm from=2u to=2.2u
   let amp_overshoot_pct = (amp_peak - 1) * 100
   let step_overshoot_pct = (sense_peak - amp_peak) * 100
   let sense_error = abs(sense_norm - 1)
-  meas tran settle_time when sense_error=0.05 cross=last from=3u to=3.2u
-  let step_settle_ns = (settle_time - 3u) * 1e9
+  meas tran settle_time when sense_error=0.05 cross=last from=2u to=2.2u
+  let step_settle_ns = (settle_time - 2u) * 1e9
   print step_overshoot_pct amp_overshoot_pct step_settle_ns
 end
 .endc

@@ -4,10 +4,11 @@ babtrack sampler step settling after a 2 mA load step
 .include sampler_fixture.inc
 
 * LOAD STEP
-istep out 0 pwl(0 0 3u 0 3.001u 2m)
+* At 2 us, when the sampler has been still for half a microsecond (see the ratio measure).
+istep out 0 pwl(0 0 2u 0 2.001u 2m)
 
 .save i(vamp) i(vsense)
-.tran 0.1n 3.2u 0 0.5n uic
+.tran 0.1n 2.2u 0 0.5n uic
 
 .control
 run

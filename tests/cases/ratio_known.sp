@@ -5,7 +5,7 @@ vamp supply out 0
 rout out 0 53.333333
 isense sense 0 dc 0.63m
 vsense sense 0 0
-.tran 10n 4.1u
+.tran 10n 2.6u
 .control
 run
 .endc
