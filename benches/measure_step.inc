@@ -1,19 +1,20 @@
 * STEP RESPONSES
 * Both currents are scaled to their own step, so 1 is the settled value. The sampler
-* figure is the overshoot of isense beyond that of -i_out/50, because the replicas
-* follow the amplifier's own ringing and only the excess belongs to the local loops.
+* figure is the overshoot of isense beyond that of the output pair's current ipair
+* (which the deck gives), because the replicas follow the pair's own ringing and only
+* the excess belongs to the local loops.
 .control
 meas tran sense_before avg i(vsense) from=1.95u to=2u
 meas tran sense_after avg i(vsense) from=2.17u to=2.2u
-meas tran amp_before avg i(vamp) from=1.95u to=2u
-meas tran amp_after avg i(vamp) from=2.17u to=2.2u
+meas tran amp_before avg ipair from=1.95u to=2u
+meas tran amp_after avg ipair from=2.17u to=2.2u
 
 * A step under 20 uA means the sampler missed it, so no figure is printed.
 let sense_step = sense_after - sense_before
 let amp_step = amp_after - amp_before
 if abs(sense_step) > 20e-6
   let sense_norm = (i(vsense) - sense_before) / sense_step
-  let amp_norm = (i(vamp) - amp_before) / amp_step
+  let amp_norm = (ipair - amp_before) / amp_step
   meas tran sense_peak max sense_norm from=2u to=2.2u
   meas tran amp_peak max amp_norm from=2u to=2.2u
   let amp_overshoot_pct = (amp_peak - 1) * 100

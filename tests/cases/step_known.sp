@@ -8,6 +8,8 @@ vamp amp 0 0
 .tran 0.1n 2.2u 0 0.1n
 .control
 run
+* one ideal source stands for the amplifier, so the output pair carries i(vamp)
+let ipair = i(vamp)
 .endc
 .include ../../benches/measure_step.inc
 .end
