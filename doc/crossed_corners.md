@@ -77,3 +77,54 @@ because the shorter falling-edge dead time shortens the loop delay, and stays
 listed. The bandwidth case is unchanged and stays listed. The sampler's ratio
 error at ff_cold_wcs was not run again after its NMOS half moved to 1:25, so
 its first-run figure stands in signoff/pending.
+
+## Third run, on the final design
+
+`make crossed` on commit dd0c175: the drawn sampler (NMOS half at 1:25 with a
+2:1 fold) and comparator, both extracted, with the amplifier, switching stage
+and bias cell on their schematics, and the benches as they are now (ripple
+measured from 2 us, sampler from 2 to 2.5 us, step at 2 us against the output
+pair's current). The four crossings ran side by side with 3 cores each. The
+ripple runs also held the 3.6 V case of ripple_ss_hot_high_supply at each
+crossing, which the table leaves out where the crossing's supply is already
+3.6 V.
+
+| Figure | ff_hot_low | ss_hot_bcs | ff_cold_wcs | ss_cold_high | Limit |
+|---|---|---|---|---|---|
+| bias reference after start-up | 22.3 uA | 28.1 uA | 15.6 uA | 15.9 uA | at least 5 uA |
+| startup (1 us and 100 us ramps) | 0 us | 0 us | 0 us | 0 us | at most 10 us |
+| bandwidth | **0.104 MHz** | 114 MHz | 187 MHz | 167 MHz | at least 10 MHz |
+| output impedance at 10 MHz | 1.22 ohm | 1.25 ohm | 0.76 ohm | 0.83 ohm | at most 1.4 ohm |
+| phase margin, worst level | 65.4 deg | 60.7 deg | 67.4 deg | 67.7 deg | at least 45 deg |
+| phase margin, 250 ohm or 20 pF alone, worst | 54.9 deg | 48.4 deg | 54.9 deg | 55.6 deg | at least 45 deg |
+| phase margin, 20 pF alone at 30 mA (stretch) | 36.1 deg | 29.4 deg | 33.3 deg | 35.0 deg | at least 45 deg (stretch) |
+| sampler ratio, 3 sigma of 30 | 3.25 % | 2.68 % | 3.91 % | 3.17 % | within 4 % |
+| sampler ratio at 0.8 and 2.4 V, worst | 2.43 % | 2.93 % | -0.75 % | -0.73 % | within 10 % |
+| sampler step overshoot | 30.1 % | 31.6 % | 33.6 % | 32.9 % | at most 25 % (listed) |
+| sampler step settling | 17.9 ns | 18.2 ns | 14.2 ns | 16.5 ns | at most 25 ns |
+| ripple at 0.8 / 1.6 / 2.4 V | 37.4 / 37.4 / 43.0 mV | 37.0 / 31.9 / 42.5 mV | 44.0 / 45.2 / 46.9 mV | 48.2 / 43.9 / 45.4 mV | at most 60 mV at 1.6 V |
+| ripple at 1.6 V with a 3.6 V supply | 42.0 mV | 36.3 mV | (3.6 V already) | (3.6 V already) | at most 60 mV |
+| switching frequency, least and most | 7.05 to 13.4 MHz | 5.45 to 12.6 MHz | 15.4 to **21.8** MHz | 13.8 to 19.6 MHz | 5 to 20 MHz |
+| switcher share at 1.6 V | 98.4 % | 98.0 % | 98.8 % | 98.7 % | at least 95 % |
+| sw below -0.4 V per period, worst | 3.08 ns | 4.31 ns | 1.64 ns | 2.40 ns | at most 5 ns |
+| falling-edge dead time, worst | 0.70 ns | 1.15 ns | 0.26 ns | 0.42 ns | at most 2 ns |
+| shoot-through, worst | 0.0002 mA | 0.000008 mA | 0.00005 mA | 0.000000007 mA | at most 1 mA |
+
+Two crossings still miss a row, and both stay listed in signoff/pending:
+
+- **ff_cold_wcs, switching frequency 21.8 MHz at 1.6 V** (22.5 MHz in the
+  second run). The hysteresis still follows the bias current, 15.6 uA here
+  against 20 uA at tt. ss_cold_high comes close to the same bar (19.6 MHz).
+  The mend named above, a hysteresis reference that does not fall with the
+  devices' speed, is not made.
+- **ff_hot_low, bandwidth 0.104 MHz.** The .ac fixture's resonance, as in the
+  first run. The measure stops at the first 3 dB crossing, so the roll-off
+  above the dip was not read in this run. The case needs a fixture that holds
+  sw at its average operating point without a resonance inside the band, and
+  that fixture is not made.
+
+The sampler's ratio error at ff_cold_wcs, listed after the first run at
+-4.64 %, is now 3.91 % at 3 sigma of 30 seeds and within its limit; the 1:25
+NMOS half mended it. Its step overshoot is measured against the output pair's
+current since commit dd0c175 and stays listed with the locked corners' rows.
+The ss_hot_bcs crossing comes within 0.45 MHz of the 5 MHz floor at 2.4 V.

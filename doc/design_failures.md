@@ -107,6 +107,21 @@ signoff/babtrack.toml BENCH` runs of that bench.
   slower for little gain, so attempt 2 is in the circuit. The
   next step is a change of topology (compensation node, or a cascode in the
   error amplifier), and the row stays listed until then.
+- **Step reference without the snubber's current.** After the amplifier got
+  its output snubber (205 pF through 20 ohm), the step bench read up to 45.4%
+  (ff_cold, 1.6 V, 0 mA, clean-clone CI run of commit 49aa5c5). The replicas
+  copy the drain current of the output pair, but the bench compared isense
+  with the current at the amplifier's pin, from which the snubber and the
+  Miller capacitors take part of a fast step: at tt, 1.6 V and 0 mA the pair
+  overshoots by 10.6% while the pin current overshoots by 1.5% (a hand run of
+  the sampler_step deck with the pair's devices saved). The bench now takes
+  the pair's current, the sum of the twenty output devices' drain currents,
+  as its reference, and a test case in which pin and pair differ holds the
+  measure to it. At tt the worst figure went from 41.2% to 32.1%
+  (`signoff sim signoff/babtrack.toml sampler_step --corner tt`, extracted
+  sampler). This corrects the measure and is not a fourth attempt on the
+  circuit: the row is still missed, and the change of topology above is still
+  the next step.
 - **Sampler bench loaded by 20 pF alone.** With no resistive load the amplifier
   rings near 250 MHz and oscillates at +30 mA, so the ratio bench could average
   over an oscillation. The sampler benches now carry the PA load (25 ohm and
