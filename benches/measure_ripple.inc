@@ -1,17 +1,19 @@
 * SWITCHING FIGURES
-* Five whole switching periods from the first rising edge after 2 us, so averages carry
-* no partial ripple. The circuit repeats itself from 2 us on (a window from 2.5 us gave
-* the same figures at tt and ss_hot). The ripple run ends at 3.25 us, which holds six
-* periods down to 4.8 MHz, below the 5 MHz row.
+* Three whole switching periods from the first rising edge after 1.5 us, so averages
+* carry no partial ripple. The circuit repeats itself from there on: windows of three
+* periods from 1.5 us and of five from 2 or 2.5 us gave the same figures to three
+* digits or better at tt, ss_hot and ff_cold. The ripple run ends at 2.35 us, which
+* holds four periods down to 4.8 MHz, below the 5 MHz row.
 .control
 let half = v(avdd)[length(v(avdd)) - 1] / 2
-meas tran first_edge when v(sw)=$&half rise=1 from=2u
-meas tran sixth_edge when v(sw)=$&half rise=6 from=2u
-let fsw_mhz = 5 / (sixth_edge - first_edge) / 1e6
-meas tran ripple_v pp v(out) from=first_edge to=sixth_edge
+let periods = 3
+meas tran first_edge when v(sw)=$&half rise=1 from=1.5u
+meas tran last_edge when v(sw)=$&half rise=4 from=1.5u
+let fsw_mhz = periods / (last_edge - first_edge) / 1e6
+meas tran ripple_v pp v(out) from=first_edge to=last_edge
 let ripple_mvpp = ripple_v * 1000
-meas tran coil_a avg i(vcoil) from=first_edge to=sixth_edge
-meas tran load_a avg i(vload) from=first_edge to=sixth_edge
+meas tran coil_a avg i(vcoil) from=first_edge to=last_edge
+meas tran load_a avg i(vload) from=first_edge to=last_edge
 let switcher_share_pct = 100 * coil_a / load_a
 print fsw_mhz
 print ripple_mvpp
@@ -26,9 +28,9 @@ print switcher_share_pct
 let sw_high = v(sw) gt half
 let out_high = v(out) * sw_high
 let out_low = v(out) * (1 - sw_high)
-meas tran duty avg sw_high from=first_edge to=sixth_edge
-meas tran out_high_avg avg out_high from=first_edge to=sixth_edge
-meas tran out_low_avg avg out_low from=first_edge to=sixth_edge
+meas tran duty avg sw_high from=first_edge to=last_edge
+meas tran out_high_avg avg out_high from=first_edge to=last_edge
+meas tran out_low_avg avg out_low from=first_edge to=last_edge
 let ripple_square_mv = (out_high_avg / duty - out_low_avg / (1 - duty)) * 1000
 let ripple_spike_mv = ripple_mvpp - ripple_square_mv
 print ripple_square_mv

@@ -70,8 +70,10 @@ each case, and says whether that check runs in CI now or comes later.
      - serious
      - N = 50, replica and fold-mirror areas sized from a 0.5% systematic
        and 0.7% sigma budget.
-     - Now: sampler_ratio_error (30 seeds, tt). Later: a make target with
-       300 seeds and the other corners, results recorded.
+     - Now: sampler_ratio_error (30 seeds) in CI, and make mismatch (300
+       seeds at tt, ss_cold, ss_hot and ff_cold on the extracted sampler,
+       doc/sampler_mismatch.md): every band within 4 %, widest at ff_cold,
+       -30 mA (-3.11 to 3.46 %).
    * - R7
      - The loop delay left out the drivers and the dead time, so the
        switching frequency fell below 5 MHz at 2.4 V on ss_hot while a
@@ -116,7 +118,9 @@ each case, and says whether that check runs in CI now or comes later.
        drain-hold loops.
      - Now: project rows sampler_step_overshoot (at most 25%, still missed
        and listed) and sampler_step_settle (at most 25 ns), at every corner,
-       0.8, 1.6 and 2.4 V and -30, 0 and +30 mA, on the schematic.
+       0.8, 1.6 and 2.4 V and -30, 0 and +30 mA, on the extracted sampler.
+       The overshoot is taken against the output pair's current, which the
+       replicas copy, not against the amplifier pin's.
 
 Review of the first cut
 =======================
@@ -195,8 +199,8 @@ answered with it.
        are unchanged. The fixture's NMOS replica load doubled.
      - Now: sampler_ratio_error (30 seeds on the extracted sampler) in
        signoff/current_sampler.toml and signoff/babtrack.toml, sampler_range
-       at every corner, quiescent_current. Later: make mismatch with 300
-       seeds at every corner.
+       at every corner, quiescent_current, and make mismatch with 300 seeds
+       at every corner (doc/sampler_mismatch.md).
    * - V8
      - A resistor drawn at the wrong length in the sampler would move
        nothing that a met row judges, because its only resistors are the

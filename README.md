@@ -146,8 +146,9 @@ generators:
 It ends with a line `N passed, N failed`. `make bench BENCH=ripple CORNER=ss_hot`
 runs any one bench at one corner, and `make signoff` runs the whole sign-off of
 the modulator. Two longer runs stay outside CI and are recorded in `doc/`:
-`make crossed` (each block's shortest bench at the crossed corners) and
-`make mismatch` (the sampler with 300 seeds at every corner). `make plots`
+`make crossed` (each block's shortest bench at the four crossed corners, side
+by side; 26 minutes on 8 cores) and `make mismatch` (the sampler with 300
+seeds at every corner; 17 to 22 minutes a corner on 5 cores). `make plots`
 renders the layout pictures in `doc/`.
 
 ## Tools

@@ -83,8 +83,10 @@ its first-run figure stands in signoff/pending.
 `make crossed` on commit dd0c175: the drawn sampler (NMOS half at 1:25 with a
 2:1 fold) and comparator, both extracted, with the amplifier, switching stage
 and bias cell on their schematics, and the benches as they are now (ripple
-measured from 2 us, sampler from 2 to 2.5 us, step at 2 us against the output
-pair's current). The four crossings ran side by side with 3 cores each. The
+measured over five periods from 2 us, sampler from 2 to 2.5 us, step at 2 us
+against the output pair's current). The ripple bench has since moved to three
+periods from 1.5 us, which gave the same figures to three digits or better in
+hand runs of its deck at tt, ss_hot and ff_cold, so the table stands for it. The four crossings ran side by side with 3 cores each. The
 ripple runs also held the 3.6 V case of ripple_ss_hot_high_supply at each
 crossing, which the table leaves out where the crossing's supply is already
 3.6 V.
