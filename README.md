@@ -31,15 +31,15 @@ transimpedance stage or reference voltage in the loop.
 ## Results
 
 All figures below come from one run: `bash .ci/run` in a clean clone of
-commit 49aa5c5 on 2026-12-20, with an empty HOME, which took 52 minutes on
-8 cores (the three configurations side by side). The sampler and the
-comparator are drawn, and every configuration simulates their extracted
-netlists (Magic, capacitance only). The amplifier, switching stage and bias
-cell are still schematic, with estimated wire loads, and so are the wires
-between the blocks at the top level. A whole-circuit row is therefore judged
-on the extracted core with the rest on its schematic. The corners are tt,
-ss_cold, ss_hot and ff_cold of the locked limits, and the sampler's mismatch
-row uses 30 fixed seeds at tt. Where a row runs at several levels or
+commit 213d139 on 2026-12-20, with an empty HOME, which took 28 minutes (1663 s) on
+8 cores (the three configurations side by side; see "CI time" below). The
+sampler and the comparator are drawn, and every configuration simulates their
+extracted netlists (Magic, capacitance only). The amplifier, switching stage
+and bias cell are still schematic, with estimated wire loads, and so are the
+wires between the blocks at the top level. A whole-circuit row is therefore
+judged on the extracted core with the rest on its schematic. The corners are
+tt, ss_cold, ss_hot and ff_cold of the locked limits, and the sampler's
+mismatch row uses 30 fixed seeds at tt. Where a row runs at several levels or
 currents, the tt column holds the worst of them at tt. The margin is the
 distance from the worst figure to the nearer bar, in the row's unit.
 
@@ -57,7 +57,7 @@ Rows of the locked limits (`signoff/babtrack.toml`, verdict SIGNOFF OPEN):
 | bandwidth_stretch | at least 20 MHz | 145 | 100.1 (ss_hot) | 80.1 | met (stretch) |
 | efficiency_stretch | at least 60 % | 71.32 | 71.32 (tt) | 11.3 | met (stretch) |
 | papr_tracking | at most 3 % | 0.604 | 0.604 (tt) | 2.40 | met |
-| switcher_share | at least 95 % | 98.52 | 97.46 (ss_hot, 1.6 V) | 2.46 | met |
+| switcher_share | at least 95 % | 98.53 | 97.46 (ss_hot, 1.6 V) | 2.46 | met |
 | switching_frequency | 5 to 20 MHz | 16.25 | 6.362 (ss_hot, 2.4 V) | 1.36 | met |
 | phase_margin | at least 45 deg | 64.56 | 60.55 (ff_cold, 2.4 V) | 15.5 | met |
 | startup | at most 10 us | 0 | 0 | 10 | met |
@@ -97,10 +97,10 @@ stability):
 | stability_amplifier_current | at most 2 mA | 0.0037 | 0.0074 (ss_hot, 2.4 V) | 1.99 | met |
 | output_impedance | at most 1.4 ohm | 0.952 | 1.359 (ss_hot) | 0.041 | met |
 | sampler_range | within 10 % | -0.781 | 2.932 (ss_hot, -30 mA, 2.4 V) | 7.07 | met |
-| sampler_step_overshoot | at most 25 % | 41.23 | 45.38 (ff_cold, 0 mA, 1.6 V) | -20.4 | missed, listed |
+| sampler_step_overshoot | at most 25 % | 32.09 | 34.69 (ff_cold, 0 mA, 1.6 V) | -9.69 | missed, listed |
 | sampler_step_settle | at most 25 ns | 15.25 | 21.21 (ss_hot, 0 mA, 2.4 V) | 3.79 | met |
 | ripple_ss_hot_high_supply | at most 60 mV | not run at tt | 44.02 (ss_hot, 3.6 V) | 16.0 | met |
-| falling_edge_dead_time | at most 2 ns | 0.504 | 0.996 (ss_hot, 2.4 V) | 1.00 | met |
+| falling_edge_dead_time | at most 2 ns | 0.503 | 0.996 (ss_hot, 2.4 V) | 1.00 | met |
 | sw_below_ground | at most 5 ns | 2.584 | 4.34 (ss_hot, 2.4 V) | 0.66 | met |
 | shoot_through | at most 1 mA | 0.000002 | 0.000006 (ss_hot, 0.8 V) | 1.00 | met |
 | phase_margin_light_load | at least 45 deg | 53.3 | 48.4 (ff_cold, 20 pF alone, 2.4 V) | 3.4 | met |
@@ -108,13 +108,59 @@ stability):
 
 Both planted faults were caught in that run: one_sided_hysteresis failed
 switcher_share (91.3 % at ss_hot) on the extracted comparator, and
-runaway_vy_track failed comparator_delay_tt (4.32 ns at tt). The open items are in
-`signoff/pending`. The model row waits for the
-Verilog-A model. The sampler's step overshoot is still missed after three
-recorded attempts (`doc/design_failures.md`), and its figure now includes the
-output snubber's current, which the replicas copy but the bench's reference
-leaves out. Three crossed-corner cases are listed (`doc/crossed_corners.md`).
-The ripple terms at each corner are in `doc/ripple.md`.
+runaway_vy_track failed comparator_delay_tt (4.32 ns at tt). The open items are
+in `signoff/pending`. The model row waits for the Verilog-A model. The
+sampler's step overshoot is still missed after three recorded attempts
+(`doc/design_failures.md`); the bench now takes the output pair's current as
+its reference, which the replicas copy, where it used to take the amplifier
+pin's current, from which the output snubber and the Miller capacitors take
+part of a fast step (45.4 % at worst before, 34.7 % now). Two crossed-corner
+cases are listed (`doc/crossed_corners.md`). The ripple terms at each corner
+are in `doc/ripple.md`.
+
+### Margin aims
+
+Aims for the worst corner, set before the core was drawn. They do not gate
+CI. Figures from the same run, except the 300-seed sampler bands, which come
+from `make mismatch` (`doc/sampler_mismatch.md`).
+
+| Figure | Aim | Worst corner now | Status |
+|---|---|---|---|
+| sampler_ratio_error, 3 sigma | within +-3 % at both currents | 3.26 % (tt, 30 seeds); 300 seeds: 2.92 % at tt, 2.90 % at ss_cold, 2.44 % at ss_hot, -3.11 to 3.46 % at ff_cold (-30 mA) | met at tt, ss_cold and ss_hot; missed at ff_cold after three attempts |
+| ripple at 1.6 V | at most 50 mV | 41.1 mV (ff_cold) | met |
+| ripple at 0.8 and 2.4 V (reported) | | 44.4 mV at 0.8 V, 50.0 mV at 2.4 V (both ss_cold) | reported |
+| phase_margin | at least 52 deg | 60.5 deg (ff_cold, 2.4 V) | met |
+| switching_frequency, low end | at least 5.75 MHz | 6.36 MHz (ss_hot, 2.4 V) | met |
+| sampler_step_overshoot | at most 25 % | 34.7 % (ff_cold, 0 mA, 1.6 V) | missed after three attempts, listed |
+
+### CI time
+
+The run above took 28 minutes (1663 s) on 8 cores, against an aim of 30; the
+one before the changes below (commit 49aa5c5) took 52. Every whole-circuit
+transient simulates about 340 transistors, more than half of them the
+sampler's extracted fingers, and its time step is set by the switching edges:
+a ripple run of 3.25 us took 3 to 7 minutes with four runs on the machine.
+What was changed:
+
+- The benches end where their figures are read. The circuit repeats itself
+  from 1.5 us on (figures equal to three digits or better against windows from
+  2 and 2.5 us, hand runs at tt, ss_hot and ff_cold), so the ripple bench reads
+  three periods from 1.5 us and ends at 2.35 us (was 4.2 us); the sampler bench
+  reads 2 to 2.5 us (was 3.5 to 4 us) and the step bench steps at 2 us (was
+  3 us). The figures of the run above agree with those of the run of 49aa5c5
+  within 0.3 %, apart from the step overshoot, whose reference changed.
+- The whole circuit's configuration keeps four runs a core going, so that all
+  its long transients start at once, and the drawn cells' configurations run
+  niced beside it.
+
+Looser simulator tolerances were tried on the ripple deck at tt and left
+out: reltol = 1e-3 and trtol = 50 stopped with 'timestep too small', and
+trtol = 20 saved a quarter of the time points but moved the time below ground
+by 1.5 %. The KLU solver gave no gain, because loading the device models, not
+solving the matrix, takes 84 % of the time (ngspice's rusage).
+Of the run, 1226 s went to the spec stage of signoff/babtrack.toml and
+421 s to its planted fault, whose four ripple runs (one a corner, with the
+switching frequency at 18 to 26 MHz under the fault) come after the spec stage.
 
 ## Ports
 
