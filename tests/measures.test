@@ -120,12 +120,12 @@ test measures-step-2 {back within 5% of the step 9.17 ns after it} -body {
 
 test measures-step-3 {the amplifier's own 10% overshoot is not charged to the sampler} -body {
     set values [runDeck step_known_ringing.sp]
-    list [near [dict get $values step_overshoot_pct] 20 0.1] [near [dict get $values amp_overshoot_pct] 10 0.1]
+    list [near [dict get $values step_overshoot_pct] 20 0.1] [near [dict get $values pair_overshoot_pct] 10 0.1]
 } -result {ok ok}
 
 test measures-step-5 {the reference is the output pair's 10% overshoot, not the clean pin current} -body {
     set values [runDeck step_known_pair.sp]
-    list [near [dict get $values step_overshoot_pct] 20 0.1] [near [dict get $values amp_overshoot_pct] 10 0.1]
+    list [near [dict get $values step_overshoot_pct] 20 0.1] [near [dict get $values pair_overshoot_pct] 10 0.1]
 } -result {ok ok}
 
 test measures-step-4 {a step the sampler missed prints no figure} -body {

@@ -139,7 +139,9 @@ The run above took 28 minutes (1663 s) on 8 cores, against an aim of 30; the
 one before the changes below (commit 49aa5c5) took 52. Every whole-circuit
 transient simulates about 340 transistors, more than half of them the
 sampler's extracted fingers, and its time step is set by the switching edges:
-a ripple run of 3.25 us took 3 to 7 minutes with four runs on the machine.
+a ripple run of 3.25 us took 3 to 7 minutes with four runs on the machine
+(hand runs of the tt, ss_hot and ff_cold decks of the run of 00a20d9, extracted
+core).
 What was changed:
 
 - The benches end where their figures are read. The circuit repeats itself
@@ -157,7 +159,8 @@ Looser simulator tolerances were tried on the ripple deck at tt and left
 out: reltol = 1e-3 and trtol = 50 stopped with 'timestep too small', and
 trtol = 20 saved a quarter of the time points but moved the time below ground
 by 1.5 %. The KLU solver gave no gain, because loading the device models, not
-solving the matrix, takes 84 % of the time (ngspice's rusage).
+solving the matrix, takes 84 % of the time (ngspice's rusage of a 2 us hand
+run of the tt deck at 1.6 V, extracted core).
 Of the run, 1226 s went to the spec stage of signoff/babtrack.toml and
 421 s to its planted fault, whose four ripple runs (one a corner, with the
 switching frequency at 18 to 26 MHz under the fault) come after the spec stage.

@@ -30,6 +30,8 @@ That aim was worked on three times (doc/design_failures.md, sampler ratio
 error) and stays missed.
 
 Each corner took 17 to 22 minutes on 5 of the 8 cores (600 runs). The 30-seed
-row in CI draws a small sample of the same spread: its 3 sigma figure has a
-spread of its own of about 13 %, so at ff_cold it can land near 3.9 % (it did
-in the run of commit 49aa5c5), still inside the limit.
+row in CI runs at tt and draws a small sample of the same spread: its 3 sigma
+figure has a spread of its own of about 13 %. It read 3.26 % at tt in the CI
+runs of commits 49aa5c5 and 213d139, and a `signoff sim` of the same 30 seeds
+at ff_cold read 3.91 % on commit 49aa5c5 (doc/design_failures.md), above the
+300-seed band there and still inside the limit.
