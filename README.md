@@ -31,7 +31,7 @@ transimpedance stage or reference voltage in the loop.
 ## Results
 
 All figures below come from one run: `bash .ci/run` in a clean clone of
-commit 213d139 on 2026-12-20, with an empty HOME, which took 28 minutes (1663 s) on
+commit 2494bfa on 2026-12-20, with an empty HOME, which took 26 minutes (1579 s) on
 8 cores (the three configurations side by side; see "CI time" below). The
 sampler and the comparator are drawn, and every configuration simulates their
 extracted netlists (Magic, capacitance only). The amplifier, switching stage
@@ -135,8 +135,9 @@ from `make mismatch` (`doc/sampler_mismatch.md`).
 
 ### CI time
 
-The run above took 28 minutes (1663 s) on 8 cores, against an aim of 30; the
-one before the changes below (commit 49aa5c5) took 52. Every whole-circuit
+The run above took 26 minutes (1579 s) on 8 cores, against an aim of 30 (the
+run of 213d139, with the same figures, took 1663 s); the one before the changes
+below (commit 49aa5c5) took 52. Every whole-circuit
 transient simulates about 340 transistors, more than half of them the
 sampler's extracted fingers, and its time step is set by the switching edges:
 a ripple run of 3.25 us took 3 to 7 minutes with four runs on the machine
@@ -161,8 +162,8 @@ trtol = 20 saved a quarter of the time points but moved the time below ground
 by 1.5 %. The KLU solver gave no gain, because loading the device models, not
 solving the matrix, takes 84 % of the time (ngspice's rusage of a 2 us hand
 run of the tt deck at 1.6 V, extracted core).
-Of the run, 1226 s went to the spec stage of signoff/babtrack.toml and
-421 s to its planted fault, whose four ripple runs (one a corner, with the
+Of the run, 1178 s went to the spec stage of signoff/babtrack.toml and
+383 s to its planted fault, whose four ripple runs (one a corner, with the
 switching frequency at 18 to 26 MHz under the fault) come after the spec stage.
 
 ## Ports
