@@ -6,12 +6,12 @@ JOBS    ?= 8
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all build envelope layout plots test bench papr signoff crossed mismatch clean
+.PHONY: all build envelope model layout plots datasheet-plots test bench papr signoff crossed mismatch clean
 
 DRAWN   := current_sampler current_comparator
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: build layout test
+all: build model layout test
 
 # BUILD
 # The only generated source so far is the high-PAPR envelope. It is rebuilt
@@ -26,6 +26,14 @@ build/papr_envelope.pwl: scripts/papr_envelope.tcl
 envelope: build/papr_envelope.pwl
 	cp build/papr_envelope.pwl tests/cases/papr_envelope.pwl
 
+# MODEL
+# The model bench loads the compiled model from here.
+model: build/model/babtrack.osdi
+
+build/model/babtrack.osdi: model/babtrack.va
+	mkdir -p build/model
+	openvaf model/babtrack.va -o $@
+
 # LAYOUT
 # Each script draws its cell from scratch in a folder of its own, where Magic
 # leaves its .mag files, and writes CELL.gds there.
@@ -38,11 +46,100 @@ build/layout/%.gds: layout/%.tcl
 	cp build/layout/$*/$*.gds $@
 
 # Pictures of the drawn cells for doc/, rendered by KLayout with the kit's colours
-plots: layout
+plots: layout datasheet-plots
 	for cell in $(DRAWN); do \
 	    klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds \
 	        -rd png=doc/$$cell.png -rd width=1000 || exit 1; \
 	done
+
+# DATASHEET PLOTS
+# Simulations at tt, each into its own folder under build/plots, and gnuplot
+# pictures of them in doc/. They stay outside CI, because all of them take about
+# an hour with PLOT_JOBS = 3, most of it the 300 sampler seeds and the sweep of
+# the envelope level. gnuplot comes from Debian's gnuplot-nox.
+PLOTS      := build/plots
+PLOT_JOBS  ?= 3
+LEVELS     := 0.8,1.2,1.6,2.0,2.4
+TWO_TONE   := $(PLOTS)/model/spec/model/tt/two_tone_spectrum.dat
+SIM_INPUTS := $(wildcard circuits/*.spice benches/*.inc) benches/board.sp $(DRAWN:%=build/layout/%.gds)
+PLOT_PNG   := $(addprefix doc/plot_,tracking_sine.png tracking_papr.png ripple.png loop_gain.png \
+              efficiency.png sampler_spread.png)
+
+# Commit of the working tree, for the titles
+COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- \
+         && test -z "$$(git ls-files --others --exclude-standard)" || echo ' with uncommitted changes')
+
+datasheet-plots: $(PLOT_PNG) doc/plot_two_tone.png
+
+# signoff sim into $(PLOTS)/NAME, with its log and the commit beside the folder.
+# A missed row does not stop the plots, a missing data file does.
+define plot_sim
+	mkdir -p $(PLOTS)
+	signoff sim $(2) -j $(PLOT_JOBS) --out $(PLOTS)/$(1) > $(PLOTS)/$(1).log 2>&1 \
+	    || echo "plots: $(1) missed a row or did not run (see $(PLOTS)/$(1).log)"
+	echo '$(COMMIT)' > $(PLOTS)/$(1).commit
+endef
+
+define plot_png
+	gnuplot -e "data='$(2)'; png='$@'; commit='$$(cat $(PLOTS)/$(1).commit)'" scripts/$(basename $(notdir $@)).gp
+endef
+
+$(PLOTS)/tracking/spec/tracking/tt/tracking.dat: benches/tracking.sp $(SIM_INPUTS)
+	$(call plot_sim,tracking,$(CONFIG) tracking --corner tt)
+	test -s $@
+
+$(PLOTS)/papr/spec/papr/tt/tracking.dat: benches/papr.sp tests/cases/papr_envelope.pwl $(SIM_INPUTS)
+	$(call plot_sim,papr,$(CONFIG) papr --corner tt)
+	test -s $@
+
+# The supply is given as well, because the 3.6 V row would add a second run at tt
+$(PLOTS)/ripple/spec/ripple/tt_vdd_3.3_venv_1.6/ripple.dat: benches/ripple.sp $(SIM_INPUTS)
+	$(call plot_sim,ripple,$(CONFIG) ripple --corner tt --at venv=1.6 --at vdd=3.3)
+	test -s $@
+
+$(PLOTS)/stability/spec/stability/tt_venv_1.6/loop_gain.dat: benches/stability.sp $(SIM_INPUTS)
+	$(call plot_sim,stability,$(CONFIG) stability --corner tt --at venv=1.6)
+	test -s $@
+
+# The ripple bench prints no efficiency and saves no supply current, so the sweep
+# runs a copy of it that does.
+$(PLOTS)/efficiency.dat: benches/ripple.sp scripts/efficiency_sweep.tcl scripts/datasheet_tables.tcl $(SIM_INPUTS)
+	$(TCLSH) scripts/efficiency_sweep.tcl $(PLOTS)/efficiency_deck $(LEVELS)
+	$(call plot_sim,efficiency,$(PLOTS)/efficiency_deck/efficiency.toml efficiency_sweep --corner tt)
+	$(TCLSH) scripts/datasheet_tables.tcl efficiency $(PLOTS)/efficiency/spec/efficiency_sweep $@
+
+$(PLOTS)/sampler_spread.dat: benches/sampler.sp scripts/datasheet_tables.tcl $(SIM_INPUTS)
+	$(call plot_sim,sampler,signoff/current_sampler.toml sampler --corner tt --samples 300)
+	$(TCLSH) scripts/datasheet_tables.tcl sampler $(PLOTS)/sampler/spec/sampler $@
+
+doc/plot_tracking_sine.png: $(PLOTS)/tracking/spec/tracking/tt/tracking.dat scripts/plot_tracking_sine.gp scripts/plot_tracking.gp scripts/plot_style.gp
+	$(call plot_png,tracking,$<)
+
+doc/plot_tracking_papr.png: $(PLOTS)/papr/spec/papr/tt/tracking.dat scripts/plot_tracking_papr.gp scripts/plot_tracking.gp scripts/plot_style.gp
+	$(call plot_png,papr,$<)
+
+doc/plot_ripple.png: $(PLOTS)/ripple/spec/ripple/tt_vdd_3.3_venv_1.6/ripple.dat scripts/plot_ripple.gp scripts/plot_style.gp
+	$(call plot_png,ripple,$<)
+
+doc/plot_loop_gain.png: $(PLOTS)/stability/spec/stability/tt_venv_1.6/loop_gain.dat scripts/plot_loop_gain.gp scripts/plot_style.gp
+	$(call plot_png,stability,$<)
+
+doc/plot_efficiency.png: $(PLOTS)/efficiency.dat scripts/plot_efficiency.gp scripts/plot_style.gp
+	$(call plot_png,efficiency,$<)
+
+doc/plot_sampler_spread.png: $(PLOTS)/sampler_spread.dat scripts/plot_sampler_spread.gp scripts/plot_style.gp
+	$(call plot_png,sampler,$<)
+
+$(TWO_TONE): build/model/babtrack.osdi scripts/model_bench.tcl scripts/model_params.tcl $(wildcard benches/model/*.sp) $(SIM_INPUTS)
+	$(call plot_sim,model,$(CONFIG) model --corner tt)
+	test -s $@
+
+# The transistors' spectrum comes from make two-tone, which runs for about half an hour
+build/two_tone/transistors_spectrum.dat:
+	$(MAKE) two-tone
+
+doc/plot_two_tone.png: $(TWO_TONE) build/two_tone/transistors_spectrum.dat scripts/plot_two_tone.gp scripts/plot_style.gp
+	gnuplot -e "data='$<'; transistors='build/two_tone/transistors_spectrum.dat'; png='$@'; commit='$$(cat $(PLOTS)/model.commit)'" scripts/plot_two_tone.gp
 
 # TESTS
 test:
@@ -93,6 +190,35 @@ crossed:
 	    done > build/crossed/$$corner.txt & \
 	done; wait
 	cat $(CROSSED:%=build/crossed/%.txt) | tee build/crossed/summary.txt
+
+# TWO-TONE SPECTRUM
+# The two-tone envelope once at tt on the transistors, outside CI, and the DFT of
+# its record from 2.5 to 12.5 us (9 and 11 periods of the tones). The envelope
+# source is transformed as well, because its own products show the DFT's floor.
+TWO_TONE_RUN := build/two_tone
+TWO_TONE_DFT := -from 2.5e-6 -length 10e-6 -tones '0.9e6 1.1e6'
+
+.PHONY: two-tone
+
+two-tone: layout
+	rm -rf $(TWO_TONE_RUN)
+	mkdir -p $(TWO_TONE_RUN)
+	start=$$(date +%s); \
+	signoff sim $(CONFIG) two_tone --corner tt --out $(TWO_TONE_RUN)/sim > $(TWO_TONE_RUN)/sim.log 2>&1 \
+	    || { tail -20 $(TWO_TONE_RUN)/sim.log; exit 1; }; \
+	echo "sim_s = $$(( $$(date +%s) - start ))" > $(TWO_TONE_RUN)/sim_time.txt
+	record=$(TWO_TONE_RUN)/sim/spec/two_tone/tt/two_tone.dat; \
+	{ echo "# v(out)"; \
+	  $(TCLSH) scripts/spectrum.tcl -file $$record -column 'v(out)' $(TWO_TONE_DFT) \
+	      -spectrum $(TWO_TONE_RUN)/transistors_spectrum.dat || exit 1; \
+	  echo "# v(envsrc)"; \
+	  $(TCLSH) scripts/spectrum.tcl -file $$record -column 'v(envsrc)' $(TWO_TONE_DFT) \
+	      -spectrum $(TWO_TONE_RUN)/source_spectrum.dat || exit 1; \
+	  echo "# start-up guards and run time"; \
+	  grep '^two_tone tt:' $(TWO_TONE_RUN)/sim.log; \
+	  cat $(TWO_TONE_RUN)/sim_time.txt; \
+	} > $(TWO_TONE_RUN)/transistors.txt
+	cat $(TWO_TONE_RUN)/transistors.txt
 
 clean:
 	rm -rf build

@@ -15,8 +15,13 @@ let ripple_mvpp = ripple_v * 1000
 meas tran coil_a avg i(vcoil) from=first_edge to=last_edge
 meas tran load_a avg i(vload) from=first_edge to=last_edge
 let switcher_share_pct = 100 * coil_a / load_a
+meas tran out_mean avg v(out) from=first_edge to=last_edge
+let deviation = v(out) - out_mean
+meas tran deviation_rms rms deviation from=first_edge to=last_edge
+let ripple_rms_mv = deviation_rms * 1000
 print fsw_mhz
 print ripple_mvpp
+print ripple_rms_mv
 print switcher_share_pct
 .endc
 

@@ -16,6 +16,9 @@ run
 let ihigh = @n.xdut.xsws.xpsw.nsg13_hv_pmos[ids]
 let ilow = @n.xdut.xsws.xnsw.nsg13_hv_nmos[ids]
 let pwm = v(xdut.pwm)
+set wr_singlescale
+set wr_vecnames
+wrdata ripple.dat v(out) v(sw)
 .endc
 .include measure_guards.inc
 .include measure_ripple.inc

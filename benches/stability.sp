@@ -20,4 +20,10 @@ cbreak drive inn 1
 vdrive drive 0 dc 0 ac 1
 
 .include measure_loop_gain.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.dat loop_db loop_phase
+.endc
 .end

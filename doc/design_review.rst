@@ -129,7 +129,7 @@ The first cut was then read as netlists and waveforms (ripple runs at tt,
 ss_hot and ff_cold with the switch gates, pwm, isense and the coil and load
 currents), and the plan's sections on margins, layout and the model were
 reviewed with it. Findings V4, V5, V9 and V10 concern the model and are
-answered with it.
+answered with it (doc/model.md).
 
 .. list-table::
    :header-rows: 1
@@ -176,6 +176,36 @@ answered with it.
      - Now: ripple row at every corner, and the ripple bench's
        ripple_square_mv and ripple_spike_mv figures. Ripple at 0.8 and
        2.4 V is printed and recorded in the README.
+   * - V4
+     - The model's ripple estimate had no rule for its rms. The transistors'
+       ripple is a small square and a 2 ns spike, so its rms is well under a
+       third of its peak to peak, and an estimate read as a triangle, sine or
+       square would alone use most of model_agreement's 0.5 % window.
+     - serious
+     - The estimate has two parts with their own rms, the square part
+       A sqrt(D (1 - D)) with A = VDD L_eq/L, and the spike
+       A sqrt(2 t_edge f) with A = L_edge (VDD/Rp)/t_edge. L_eq is read where
+       the amplifier works. The output pair's gm rises with its current, so
+       L_eq at 10 MHz falls from 15 nH at zero current to 7 nH at +-12 mA
+       (tt, 1.6 V). The model takes the rms of L_eq over the currents that
+       the coil's triangle sweeps, and L_edge at the triangle's ends, each at
+       0.8, 1.6 and 2.4 V. Read at zero current alone, the estimate was 40 %
+       high at tt.
+     - Now: project row model_ripple_estimate (model's ripple rms over the
+       transistors' on the same sine, 0.67 to 1.5, every corner). The ripple
+       bench prints the transistors' ripple_rms_mv at each level.
+   * - V5
+     - The planted model fault could not fail a row. Doubling the hysteresis
+       moves model and transistors together, and model_agreement does not
+       move.
+     - serious
+     - Project rows on the model's own figures at every corner: its error
+       (at most 3 %), efficiency (at least 45 %) and switching frequency at
+       the sine's lowest and highest points (5 to 20 MHz) and at its peak (at
+       most 20 MHz). The planted fault draws the bias cell's comparator mirror
+       at twice its width, which doubles the hysteresis.
+     - Now: the faults check of signoff/babtrack.toml, which must fail
+       model_switching_frequency_top.
    * - V6
      - Once the comparator is drawn, the whole circuit simulates its
        extracted netlist, so a fault that patches only its schematic changes
@@ -211,6 +241,28 @@ answered with it.
        only the extracted netlist carries its capacitance.
      - Now: the faults check of signoff/current_comparator.toml, which must
        fail comparator_delay_tt.
+   * - V9
+     - The two-tone record stays below the model's slope limits, so its
+       third-order products would show only the solver's tolerance, and
+       crossover distortion had no term.
+     - moderate
+     - The model's amplifier follows a cubic fit to a DC sweep of the
+       amplifier at zero current, and its spectrum is set beside one
+       transistor run of the same tones (doc/two_tone.md).
+     - Now: the model bench's two_tone figures at every corner. Once, outside
+       CI: make two-tone.
+   * - V10
+     - The model's loop delay took only the comparator's 4 ns.
+     - moderate
+     - The delays come from one block run of amplifier, sampler, comparator,
+       switching stage and bias cell, with the amplifier's current ramped
+       across the thresholds at the coil's slopes, from threshold to sw. The
+       rising and falling delays are kept apart, because each overshoots on
+       its own slope, and are taken at 0.8, 1.6 and 2.4 V. The step of the
+       parallel resistance's current at each edge shortens the travel.
+     - Now: the model bench prints the model's and the transistors'
+       switching frequency at the sine's ends, and project rows hold the
+       model's own at every corner.
    * - V11
      - Eight PMOS devices have their bulk on their own source, so one n-well
        at avdd fails LVS, and with three replica fingers one end of a row is

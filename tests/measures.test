@@ -30,6 +30,10 @@ test measures-ripple-3 {48 mA of a 64 mA load through the coil is 75%} -body {
     near [dict get [runDeck ripple_known.sp] switcher_share_pct] 75 0.1
 } -result ok
 
+test measures-ripple-5 {40 mV pp triangle is 11.55 mV rms} -body {
+    near [dict get [runDeck ripple_known.sp] ripple_rms_mv] 11.547 0.1
+} -result ok
+
 test measures-ripple-4 {a 20 mV square with a 15 mV spike at the rising edge} -body {
     set values [runDeck ripple_split_known.sp]
     list [near [dict get $values ripple_square_mv] 20.8 0.2] [near [dict get $values ripple_spike_mv] 14.2 0.2]

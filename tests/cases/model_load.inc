@@ -1,0 +1,1 @@
+rload mid 0 3k
