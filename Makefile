@@ -6,7 +6,7 @@ JOBS    ?= 8
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all build envelope model layout plots datasheet-plots test bench papr signoff crossed mismatch clean
+.PHONY: all build envelope model layout plots datasheet-plots datasheet test bench papr signoff crossed mismatch clean
 
 DRAWN   := current_sampler current_comparator
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -140,6 +140,15 @@ build/two_tone/transistors_spectrum.dat:
 
 doc/plot_two_tone.png: $(TWO_TONE) build/two_tone/transistors_spectrum.dat scripts/plot_two_tone.gp scripts/plot_style.gp
 	gnuplot -e "data='$<'; transistors='build/two_tone/transistors_spectrum.dat'; png='$@'; commit='$$(cat $(PLOTS)/model.commit)'" scripts/plot_two_tone.gp
+
+# DATASHEET TABLE
+# The rows of doc/datasheet.md from the values of the last signoff run of each configuration
+SOURCES := signoff/babtrack.toml build/signoff/babtrack/spec/values.csv "schematic with the drawn core" \
+           signoff/current_sampler.toml build/signoff/current_sampler/spec/values.csv "extracted sampler" \
+           signoff/current_comparator.toml build/signoff/current_comparator/spec/values.csv "extracted comparator"
+
+datasheet:
+	$(TCLSH) scripts/datasheet_rows.tcl doc/datasheet.md $(SOURCES)
 
 # TESTS
 test:

@@ -1,0 +1,180 @@
+# Table of every row for doc/datasheet.md, from a sign-off run's values.csv and
+# the configurations' rows.
+
+package require csv
+
+namespace eval rows {
+    variable begin "<!-- rows: written by scripts/datasheet_rows.tcl, do not edit by hand -->"
+    variable end "<!-- rows: end -->"
+}
+
+# ROWS OF A CONFIGURATION
+# Only what the table needs is read from each [[spec]] block: name, figure, min,
+# max, unit and stretch. Included files are read first, in order, and their paths
+# are taken from the project's root, the working directory.
+proc rows::spec_rows {path} {
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    set rows {}
+    set current {}
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {[regexp {^include\s*=\s*"([^"]+)"} $line -> included]} {
+            lappend rows {*}[spec_rows $included]
+            continue
+        }
+        if {[string match {\[*} $line]} {
+            if {$current ne ""} {
+                lappend rows $current
+            }
+            set current [expr {$line eq {[[spec]]} ? [dict create stretch 0] : ""}]
+            continue
+        }
+        if {$current eq ""} {
+            continue
+        }
+        if {[regexp {^(name|figure|unit)\s*=\s*"([^"]*)"} $line -> key value]} {
+            dict set current $key $value
+        } elseif {[regexp {^(min|max)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value]} {
+            dict set current $key $value
+        } elseif {[regexp {^stretch\s*=\s*true} $line]} {
+            dict set current stretch 1
+        }
+    }
+    if {$current ne ""} {
+        lappend rows $current
+    }
+    foreach row $rows {
+        if {![dict exists $row name] || ![dict exists $row figure]} {
+            error "rows: a \[\[spec\]\] block in $path has no name or figure"
+        }
+        if {![dict exists $row min] && ![dict exists $row max]} {
+            error "rows: row [dict get $row name] in $path has neither min nor max"
+        }
+    }
+    return $rows
+}
+
+# VALUES OF A RUN
+# Returns a dict from row name to a list of {where value} pairs.
+proc rows::read_values {path} {
+    set stream [open $path r]
+    set lines [split [string trim [read $stream]] "\n"]
+    close $stream
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "rows: $path does not start with the values.csv header"
+    }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [csv::split $line]
+        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
+            error "rows: unreadable line in $path: $line"
+        }
+        lassign $fields row where value
+        dict lappend values $row [list $where $value]
+    }
+    return $values
+}
+
+# MARGIN AND WORST
+# The margin is the distance to the nearer bar, negative where the bar is missed.
+proc rows::margin {row value} {
+    set margins {}
+    if {[dict exists $row min]} {
+        lappend margins [expr {$value - [dict get $row min]}]
+    }
+    if {[dict exists $row max]} {
+        lappend margins [expr {[dict get $row max] - $value}]
+    }
+    tcl::mathfunc::min {*}$margins
+}
+
+# The entry of least margin, among those whose place starts with prefix
+proc rows::worst {row entries {prefix ""}} {
+    set best {}
+    foreach entry $entries {
+        lassign $entry where value
+        if {$prefix ne "" && [lindex [split $where " ,"] 0] ne $prefix} {
+            continue
+        }
+        set slack [margin $row $value]
+        if {$best eq "" || $slack < [lindex $best 2]} {
+            set best [list $where $value $slack]
+        }
+    }
+    return $best
+}
+
+proc rows::limit_text {row} {
+    set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
+    if {[dict exists $row min] && [dict exists $row max]} {
+        return "[dict get $row min] to [dict get $row max]$unit"
+    }
+    if {[dict exists $row min]} {
+        return "at least [dict get $row min]$unit"
+    }
+    return "at most [dict get $row max]$unit"
+}
+
+proc rows::number {value} {
+    format %.4g $value
+}
+
+# TABLE
+# configurations: a list of {configuration values.csv source} triples.
+proc rows::table {configurations} {
+    set lines [list "| Row | Limit | tt | Worst | Where | Margin | Status | From |" \
+        "|---|---|---|---|---|---|---|---|"]
+    foreach {configuration path source} $configurations {
+        set values [read_values $path]
+        foreach row [spec_rows $configuration] {
+            set name [dict get $row name]
+            set model [string match model.* [dict get $row figure]]
+            set from [expr {$model ? "model, block runs on the $source" : $source}]
+            if {![dict exists $values $name]} {
+                lappend lines "| $name | [limit_text $row] | | | | | not measured | $from |"
+                continue
+            }
+            set entries [dict get $values $name]
+            lassign [worst $row $entries] where value slack
+            set typical [worst $row $entries tt]
+            set tt [expr {$typical eq "" ? "not run" : [number [lindex $typical 1]]}]
+            set status [expr {$slack >= 0 ? "met" : "missed"}]
+            if {[dict get $row stretch]} {
+                append status " (stretch)"
+            }
+            lappend lines "| $name | [limit_text $row] | $tt | [number $value] | $where | [number $slack] | $status | $from |"
+        }
+    }
+    join $lines "\n"
+}
+
+# Replaces the block between the markers in a document
+proc rows::update {document table} {
+    variable begin
+    variable end
+    set stream [open $document r]
+    set text [read $stream]
+    close $stream
+    set first [string first $begin $text]
+    set last [string first $end $text]
+    if {$first < 0 || $last < $first} {
+        error "rows: $document has no rows markers"
+    }
+    set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n$table\n[string range $text $last end]"
+    set stream [open $document w]
+    puts -nonewline $stream $text
+    close $stream
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 4 || [llength $argv] % 3 != 1} {
+        puts stderr "usage: datasheet_rows.tcl DOCUMENT {CONFIGURATION VALUES.CSV SOURCE}..."
+        exit 2
+    }
+    if {[catch {rows::update [lindex $argv 0] [rows::table [lrange $argv 1 end]]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

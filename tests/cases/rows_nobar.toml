@@ -1,0 +1,4 @@
+[[spec]]
+name = "gain"
+figure = "ac.gain_db"
+unit = "dB"

@@ -12,6 +12,9 @@ current through an off-chip inductor, and the amplifier supplies the fast
 remainder and absorbs the inductor ripple. There is no sense resistor,
 transimpedance stage or reference voltage in the loop.
 
+The datasheet for an integrator is `doc/datasheet.md`, and the cycle-averaged
+Verilog-A model is described in `doc/model.md`.
+
 ```
             50 ohm   +------------------+  out                       out
  env >------/\/\---->| linear_amplifier |--------+--------------------+----> PA driver drain
@@ -198,8 +201,16 @@ runs any one bench at one corner, and `make signoff` runs the whole sign-off of
 the modulator. Two longer runs stay outside CI and are recorded in `doc/`:
 `make crossed` (each block's shortest bench at the four crossed corners, side
 by side; 26 minutes on 8 cores) and `make mismatch` (the sampler with 300
-seeds at every corner; 17 to 22 minutes a corner on 5 cores). `make plots`
-renders the layout pictures in `doc/`.
+seeds at every corner; 17 to 22 minutes a corner on 5 cores).
+
+`make model` compiles the Verilog-A model with OpenVAF into
+`build/model/babtrack.osdi`, which the model bench loads. `make plots` runs
+the datasheet's simulations at tt into `build/plots` (about an hour on 3
+cores, with the 300 sampler seeds and the efficiency sweep) and draws the
+plots in `doc/` with gnuplot, with the layout pictures. `make two-tone` runs
+the two-tone envelope once on the transistors at tt (about 30 minutes) and
+takes its spectrum. `make datasheet` writes the datasheet's table of rows
+from the last `signoff run` of the three configurations.
 
 ## Tools
 
@@ -211,12 +222,15 @@ with make, Tcl 8.6 and tcllib from Debian:
   to the specification. Its last line is the verdict, and only `SIGNOFF PASS`
   is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
   `signoff/pending`.
-- ngspice 45 with OSDI, Magic 8.3 and KLayout 0.30, and the IHP SG13G2 kit
-  under `$PDK_ROOT`. The sampler's layout script adds one layer to its GDS with
+- ngspice 45 with OSDI, OpenVAF, Magic 8.3 and KLayout 0.30, and the IHP
+  SG13G2 kit under `$PDK_ROOT`. The sampler's layout script adds one layer to its GDS with
   the klayout Python module (`$PYTHON_EXE`, else `python3`).
 
-`.ci/run` installs the Debian packages, rebuilds the generated envelope, draws
-the two cells, runs `make test` and then `signoff run` on every configuration
+`make plots` also needs gnuplot from Debian's gnuplot-nox package, which CI
+does not use.
+
+`.ci/run` installs the Debian packages, rebuilds the generated envelope,
+compiles the model, draws the two cells, runs `make test` and then `signoff run` on every configuration
 in `signoff/`, prints `signoff/pending`, and fails on `SIGNOFF FAIL` or
 `SIGNOFF ERROR`.
 
@@ -225,10 +239,11 @@ in `signoff/`, prints `signoff/pending`, and fails on `SIGNOFF FAIL` or
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, and the top level `babtrack.spice` |
-| benches/ | the ngspice decks, the board file and the shared measure sections |
+| benches/ | the ngspice decks, the board file and the shared measure sections; `model/` holds the model bench's block decks |
 | layout/ | Magic Tcl scripts of the drawn sampler and comparator |
-| scripts/ | Tcl measurements, the envelope generator and the layout renderer |
+| model/ | the cycle-averaged Verilog-A model |
+| scripts/ | Tcl measurements, the model bench and its parameter extraction, the envelope generator, the datasheet's table and plots (gnuplot), the layout renderer |
 | signoff/ | the configurations, the copied locked limits and the pending list |
 | corners/ | the crossed-corner configuration, run outside CI |
 | tests/ | unit tests, `cases/` (our own inputs), `faults/` (planted faults) |
-| doc/ | design review, design notes, crossed corners, layout pictures |
+| doc/ | datasheet and its plots, model, design review, design notes, crossed corners, two-tone spectrum, layout pictures |

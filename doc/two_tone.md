@@ -38,21 +38,34 @@ products show the floor of the resampling and the DFT.
 
 ## Results
 
+The model runs the same tones in the model bench at every corner, over a
+20 us record from 2.5 us (18 and 22 periods, 50 kHz bins), resampled on 32768
+points, with the rectangular window. Its column comes from the model bench at
+tt, run by `make plots` on commit b273f0c. The model's parameters come from
+block runs of the same netlist as the transistors' run.
+
 | Figure | Transistors | Model |
 |---|---|---|
-| Bin spacing | 100 kHz | not run yet |
-| Window | rectangular | not run yet |
-| Record | 2.5 to 12.5 us (9 and 11 periods) | not run yet |
-| Tone at 0.9 MHz | -12.13 dBV | not run yet |
-| Tone at 1.1 MHz | -12.13 dBV | not run yet |
-| IM3 at 0.7 MHz | -86.60 dBc | not run yet |
-| IM3 at 1.3 MHz | -88.51 dBc | not run yet |
-| IM3, the higher | -86.60 dBc | not run yet |
-| IM3 of the envelope source, the higher | -158.55 dBc | not run yet |
-| Largest spur from 0.1 to 5 MHz | -82.44 dBc at 2.0 MHz (f1 + f2) | not run yet |
+| Bin spacing | 100 kHz | 50 kHz |
+| Window | rectangular | rectangular |
+| Record | 2.5 to 12.5 us (9 and 11 periods) | 2.5 to 22.5 us (18 and 22 periods) |
+| Tone at 0.9 MHz | -12.13 dBV | -12.13 dBV |
+| Tone at 1.1 MHz | -12.13 dBV | -12.13 dBV |
+| IM3 at 0.7 MHz | -86.60 dBc | -96.39 dBc |
+| IM3 at 1.3 MHz | -88.51 dBc | -95.71 dBc |
+| IM3, the higher | -86.60 dBc | -95.71 dBc |
+| IM3 of the envelope source, the higher | -158.55 dBc | not taken |
+| Largest spur from 0.1 to 5 MHz | -82.44 dBc at 2.0 MHz (f1 + f2) | -91.3 dBc at 2.0 MHz (f1 + f2) |
 
-The model column is filled from the model's own two-tone run, which waits for
-the model (two_tone_spectrum in `signoff/pending`).
+Both spectra are drawn in plot_two_tone.png. The model's products come from
+its static transfer (a cubic fit to the amplifier's DC sweep) and its pole
+pair, which are the only terms that bend a 0.35 V tone below the coil's slope
+limits. They lie about 9 dB below the transistors' figures, which are the
+floor of the transistor record (below), so the transistor run bounds the
+products without measuring them. At the other corners the model's IM3 is
+-86.1 dBc (ss_hot), -89.7 dBc (ss_cold) and -104.0 dBc (ff_cold), from hand
+runs of the model bench (`signoff sim signoff/babtrack.toml model --corner
+CORNER`) on the tree of b273f0c.
 
 The transistor column comes from `make two-tone` on commit 53b4535 with
 uncommitted changes, none of them in the circuits, the layout scripts or the
