@@ -1,10 +1,10 @@
 * EFFICIENCY
-* Load power over the power of both supplies, over four envelope periods.
+* Load power over the power of both supplies, over two envelope periods.
 .control
 let load_power = v(out) * i(vload)
 let supply_power = -v(avdd) * i(vavdd) - v(pvdd) * i(vpvdd)
-meas tran p_load avg load_power from=2u to=4u
-meas tran p_supply avg supply_power from=2u to=4u
+meas tran p_load avg load_power from=2u to=3u
+meas tran p_supply avg supply_power from=2u to=3u
 let efficiency_pct = 100 * p_load / p_supply
 print efficiency_pct
 .endc

@@ -8,7 +8,7 @@ babtrack tracking of a 2 MHz sine envelope
 venv_src envsrc 0 dc 1.6 sin(1.6 0.8 2meg 1.5u)
 
 .save v(out) v(envsrc) v(avdd) v(pvdd) i(vload) i(vavdd) i(vpvdd) @n.xdut.xbias.xoa.nsg13_hv_nmos[ids]
-.tran 0.2n 4.1u 0 0.5n uic
+.tran 0.2n 3.1u 0 0.5n uic
 
 .control
 run

@@ -6,6 +6,9 @@ package require csv
 namespace eval rows {
     variable begin "<!-- rows: written by scripts/datasheet_rows.tcl, do not edit by hand -->"
     variable end "<!-- rows: end -->"
+    variable modelBegin "<!-- model: written by scripts/datasheet_rows.tcl, do not edit by hand -->"
+    variable modelEnd "<!-- model: end -->"
+    variable corners {tt ss_cold ss_hot ff_cold}
 }
 
 # ROWS OF A CONFIGURATION
@@ -150,10 +153,50 @@ proc rows::table {configurations} {
     join $lines "\n"
 }
 
-# Replaces the block between the markers in a document
-proc rows::update {document table} {
-    variable begin
-    variable end
+# MODEL AGAINST TRANSISTORS
+# The model bench's printed figures at each corner, from its command.log
+proc rows::printed {path} {
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    set figures [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc rows::model_table {folder} {
+    variable corners
+    set columns {
+        error_pct transistor_error_pct agreement_pct efficiency_pct transistor_efficiency_pct
+        fsw_low_mhz transistor_fsw_low_mhz fsw_high_mhz transistor_fsw_high_mhz
+        ripple_rms_mv transistor_ripple_rms_mv two_tone_im3_dbc
+    }
+    set lines [list "| Corner | Error, model (%) | Error, transistors (%) | Agreement (%) | Efficiency, model (%) | Efficiency, transistors (%) | fsw at 0.8 V, model (MHz) | fsw at 0.8 V, transistors (MHz) | fsw at 2.4 V, model (MHz) | fsw at 2.4 V, transistors (MHz) | Ripple, model (mV rms) | Ripple, transistors (mV rms) | Model IM3 (dBc) |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    foreach corner $corners {
+        set figures [printed [file join $folder $corner command.log]]
+        set cells [list $corner]
+        foreach name $columns {
+            if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+                error "rows: the model bench printed no $name at $corner"
+            }
+            lappend cells [number [dict get $figures $name]]
+        }
+        lappend lines "| [join $cells { | }] |"
+    }
+    join $lines "\n"
+}
+
+# Replaces the block between two markers in a document
+proc rows::update {document table {begin ""} {end ""}} {
+    if {$begin eq ""} {
+        set begin $rows::begin
+        set end $rows::end
+    }
     set stream [open $document r]
     set text [read $stream]
     close $stream
@@ -169,11 +212,14 @@ proc rows::update {document table} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 4 || [llength $argv] % 3 != 1} {
-        puts stderr "usage: datasheet_rows.tcl DOCUMENT {CONFIGURATION VALUES.CSV SOURCE}..."
+    if {[llength $argv] < 5 || [llength $argv] % 3 != 2} {
+        puts stderr "usage: datasheet_rows.tcl DOCUMENT MODEL_RUNS {CONFIGURATION VALUES.CSV SOURCE}..."
         exit 2
     }
-    if {[catch {rows::update [lindex $argv 0] [rows::table [lrange $argv 1 end]]} message]} {
+    if {[catch {
+        rows::update [lindex $argv 0] [rows::table [lrange $argv 2 end]]
+        rows::update [lindex $argv 0] [rows::model_table [lindex $argv 1]] $rows::modelBegin $rows::modelEnd
+    } message]} {
         puts stderr $message
         exit 1
     }

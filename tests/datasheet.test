@@ -41,3 +41,22 @@ test rows-bad-2 {a missing file fails} -body {
 test rows-bad-3 {a row with no bar fails} -body {
     rows::spec_rows [rowsCase rows_nobar.toml]
 } -returnCodes error -match glob -result {*neither min nor max*}
+
+test rows-model-1 {the model table takes each corner's printed figures in column order} -body {
+    set path [file join [rowsCase rows_model] tt command.log]
+    set figures [rows::printed $path]
+    list [dict get $figures fsw_high_mhz] [dict get $figures transistor_fsw_high_mhz] [dict get $figures two_tone_im3_dbc]
+} -result {12.073 8.868 -95.707}
+
+test rows-model-2 {a corner whose bench printed no figure fails} -body {
+    rows::model_table [rowsCase rows_model]
+} -returnCodes error -match glob -result {*printed no fsw_high_mhz at ff_cold*}
+
+test rows-model-3 {a corner's line holds model and transistor figures side by side} -setup {
+    set saved $rows::corners
+    set rows::corners {tt}
+} -body {
+    lindex [split [rows::model_table [rowsCase rows_model]] "\n"] 2
+} -cleanup {
+    set rows::corners $saved
+} -result {| tt | 0.5564 | 0.5441 | 0.0124 | 71.55 | 71.35 | 12.28 | 15.5 | 12.07 | 8.868 | 8.838 | 8.669 | -95.71 |}

@@ -37,7 +37,7 @@ isw sw 0 {venv / 25}
 * both fail at tt, and the transient operating point doubles the run time.
 .nodeset v(out)={venv} v(ext)={venv} v(env)={venv}
 .save v(avdd) v(sw) i(vmeter)
-.tran 0.2n {fall_end + 30n} 0 10n
+.tran 0.2n {fall_end + 30n} 0 0.5n
 
 * One run at each of 0.8, 1.6 and 2.4 V
 .control

@@ -84,7 +84,9 @@ its first-run figure stands in signoff/pending.
 2:1 fold) and comparator, both extracted, with the amplifier, switching stage
 and bias cell on their schematics, and the benches as they are now (ripple
 measured over five periods from 2 us, sampler from 2 to 2.5 us, step at 2 us
-against the output pair's current). The ripple bench has since moved to three
+against the output pair's current). The sampler bench has since moved to 1.5
+to 2 us and the step to 1.5 us, with the same figures at every corner of the
+locked set, and the ripple bench to three
 periods from 1.5 us, which gave the same figures to three digits or better in
 hand runs of its deck at tt, ss_hot and ff_cold, so the table stands for it. The four crossings ran side by side with 3 cores each. The
 ripple runs also held the 3.6 V case of ripple_ss_hot_high_supply at each

@@ -86,7 +86,8 @@ on one period of the 2 MHz sine at each corner, with the model's parameters
 taken from block runs at that corner. model_agreement, the model's error less
 the transistors', is locked at tt only.
 
-MODEL_TABLE
+<!-- model: written by scripts/datasheet_rows.tcl, do not edit by hand -->
+<!-- model: end -->
 
 ## Plots
 

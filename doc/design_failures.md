@@ -267,3 +267,38 @@ signoff/babtrack.toml BENCH` runs of that bench.
 - **The bias current read at the end time failed on the 1 us ramp.** A measure
   exactly at the last time point is out of interval. It now averages over the
   last 2 us.
+
+## Model
+
+Figures in this section come from `signoff sim signoff/babtrack.toml model
+--corner CORNER` runs on the tree of commit b273f0c and its working copy
+before it, with the drawn sampler and comparator extracted.
+
+- **Ripple estimate 40 % high.** L_eq was first read from Im(Zout) at 10 MHz
+  with the amplifier at zero current (15.3 nH at tt), and the square part
+  alone came to 11.5 mV rms against the transistors' 8.7 mV of ripple on the
+  sine (ripple_rms_ratio 1.40 at tt, 0.68 at ss_cold). The output pair's gm
+  rises with its current, so L_eq falls to 7 nH at +-12 mA, where the coil's
+  triangle turns, and it rises near either rail (20.5 nH at 0.8 V). The model
+  now takes the rms of L_eq over the triangle's currents, and L_eq at its
+  ends for the spike, at 0.8, 1.6 and 2.4 V. The ratio is 0.88 to 1.04 at
+  the four corners.
+- **Switching frequency 10 % low at 1.6 V and high at 2.4 V.** The first
+  model used dI = 2 I_H + t_d VDD/L with one delay. At each sw edge the
+  current in the coil's parallel resistance steps by VDD/Rp (about 3 mA),
+  which shortens the amplifier current's travel, and the delay to a rising
+  sw edge grows by a nanosecond at 2.4 V on ss_hot. The model now steps the
+  travel by VDD/Rp, applies the rising and falling delays each to its own
+  slope, and takes them at three levels. At 1.6 V the model's peak is within
+  3 % of the ripple bench at every corner, and at 2.4 V on ss_hot it stays
+  11 % high (7.09 against 6.36 MHz).
+- **Closed-loop poles complex.** A fit of two real poles does not exist,
+  because the amplifier's closed loop has a pair of Q 0.71 at tt and peaks by
+  0.56 dB near 42 MHz. The model takes the pair (f0, q).
+- **Operating point with NaN.** The model divided by VDD, which Newton's
+  first iteration leaves at zero, and a DC sweep of the model failed. The
+  divisors are now held at 0.1 V or more.
+- **A figure split by a simulator note.** ngspice buffers its standard output
+  and not its standard error, so a gmin-stepping note landed inside a printed
+  figure of the amplifier's .ac deck and the parameter extraction stopped. The
+  runner now reads the two streams apart.

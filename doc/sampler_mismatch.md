@@ -6,9 +6,11 @@ seeds at every corner, outside CI. Each corner was run with
 on the drawn sampler as it stands since commit 49aa5c5 (NMOS half at 1:25 with
 a 2:1 fold): tt on commit 49aa5c5, and ss_cold, ss_hot and ff_cold on commit
 c3cf2ce (the same sampler, amplifier and comparator). Those runs averaged the
-currents from 3.5 to 4 us. The bench now averages from 2 to 2.5 us, where the
+currents from 3.5 to 4 us. The bench now averages from 1.5 to 2 us, where the
 same currents are still to seven digits (three seeds at each current at ss_cold, hand runs of the
-same decks), so the figures stand for the bench as it is.
+same decks), so the figures stand for the bench as it is. The 30-seed row at
+tt gave the same band from both windows (3.2611 % at -30 mA, signoff sim of
+the sampler bench on the tree after commit 0d8ba97).
 
 Mean and sigma are those of the 300 samples; the band is mean +- 3 sigma.
 
