@@ -142,14 +142,16 @@ doc/plot_two_tone.png: $(TWO_TONE) build/two_tone/transistors_spectrum.dat scrip
 	gnuplot -e "data='$<'; transistors='build/two_tone/transistors_spectrum.dat'; png='$@'; commit='$$(cat $(PLOTS)/model.commit)'" scripts/plot_two_tone.gp
 
 # DATASHEET TABLE
-# The rows of doc/datasheet.md from the values of the last signoff run of each
-# configuration, and its model table from that run's model bench
+# The rows of doc/datasheet.md and README.md from the values of the last signoff
+# run of each configuration, and the datasheet's model table from that run's
+# model bench
 SOURCES := signoff/babtrack.toml build/signoff/babtrack/spec/values.csv "schematic with the drawn core" \
            signoff/current_sampler.toml build/signoff/current_sampler/spec/values.csv "extracted sampler" \
            signoff/current_comparator.toml build/signoff/current_comparator/spec/values.csv "extracted comparator"
 
 datasheet:
 	$(TCLSH) scripts/datasheet_rows.tcl doc/datasheet.md build/signoff/babtrack/spec/model $(SOURCES)
+	$(TCLSH) scripts/datasheet_rows.tcl README.md - $(SOURCES)
 
 # TESTS
 test:

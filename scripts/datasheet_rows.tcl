@@ -213,12 +213,15 @@ proc rows::update {document table {begin ""} {end ""}} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 5 || [llength $argv] % 3 != 2} {
-        puts stderr "usage: datasheet_rows.tcl DOCUMENT MODEL_RUNS {CONFIGURATION VALUES.CSV SOURCE}..."
+        puts stderr "usage: datasheet_rows.tcl DOCUMENT MODEL_RUNS|- {CONFIGURATION VALUES.CSV SOURCE}..."
         exit 2
     }
+    # A model folder of - leaves the document without a model table
     if {[catch {
         rows::update [lindex $argv 0] [rows::table [lrange $argv 2 end]]
-        rows::update [lindex $argv 0] [rows::model_table [lindex $argv 1]] $rows::modelBegin $rows::modelEnd
+        if {[lindex $argv 1] ne "-"} {
+            rows::update [lindex $argv 0] [rows::model_table [lindex $argv 1]] $rows::modelBegin $rows::modelEnd
+        }
     } message]} {
         puts stderr $message
         exit 1

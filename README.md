@@ -34,91 +34,101 @@ Verilog-A model is described in `doc/model.md`.
 ## Results
 
 All figures below come from one run: `bash .ci/run` in a clean clone of
-commit 2494bfa on 2026-12-20, with an empty HOME, which took 26 minutes (1579 s) on
+commit 8d1a5d8 on 2026-12-20, with an empty HOME, which took 29 minutes (1756 s) on
 8 cores (the three configurations side by side; see "CI time" below). The
 sampler and the comparator are drawn, and every configuration simulates their
 extracted netlists (Magic, capacitance only). The amplifier, switching stage
 and bias cell are still schematic, with estimated wire loads, and so are the
 wires between the blocks at the top level. A whole-circuit row is therefore
-judged on the extracted core with the rest on its schematic. The corners are
+judged on the extracted core with the rest on its schematic. The model rows
+judge the cycle-averaged Verilog-A model, whose parameters come from block
+runs of the same netlists at each corner (`doc/model.md`). The corners are
 tt, ss_cold, ss_hot and ff_cold of the locked limits, and the sampler's
-mismatch row uses 30 fixed seeds at tt. Where a row runs at several levels or
-currents, the tt column holds the worst of them at tt. The margin is the
-distance from the worst figure to the nearer bar, in the row's unit.
+mismatch row uses 30 fixed seeds at tt.
 
-Rows of the locked limits (`signoff/babtrack.toml`, verdict SIGNOFF OPEN):
+The table lists the locked rows first (`signoff/babtrack.limits.toml`), then
+the project's own rows of `signoff/babtrack.toml`, then the rows of the two
+drawn cells' configurations. tt is the worst figure at tt over the row's
+levels and currents, Worst is the worst over every corner, and Margin is its
+distance to the nearer bar in the row's unit, negative where the bar is
+missed. `make datasheet` writes it, and the same table in
+`doc/datasheet.md`, from the run's values.
 
-| Row | Limit | tt | Worst over corners (where) | Margin | Status |
-|---|---|---|---|---|---|
-| tracking_error | at most 3 % | 0.544 | 0.645 (ss_hot) | 2.36 | met |
-| bandwidth | at least 10 MHz | 145 | 100.1 (ss_hot) | 90.1 | met |
-| ripple | at most 60 mV | 40.76 | 41.12 (ff_cold, 1.6 V) | 18.9 | met |
-| efficiency | at least 45 % | 71.32 | 68.47 (ff_cold) | 23.5 | met |
-| quiescent_current | at most 8 mA | 6.608 | 6.608 (tt) | 1.39 | met |
-| sampler_ratio_error | within 4 % | 3.261 | 3.261 (tt, -30 mA, 3 sigma of 30) | 0.74 | met |
-| model_agreement | within 0.5 % | | | | not built yet |
-| bandwidth_stretch | at least 20 MHz | 145 | 100.1 (ss_hot) | 80.1 | met (stretch) |
-| efficiency_stretch | at least 60 % | 71.32 | 71.32 (tt) | 11.3 | met (stretch) |
-| papr_tracking | at most 3 % | 0.604 | 0.604 (tt) | 2.40 | met |
-| switcher_share | at least 95 % | 98.53 | 97.46 (ss_hot, 1.6 V) | 2.46 | met |
-| switching_frequency | 5 to 20 MHz | 16.25 | 6.362 (ss_hot, 2.4 V) | 1.36 | met |
-| phase_margin | at least 45 deg | 64.56 | 60.55 (ff_cold, 2.4 V) | 15.5 | met |
-| startup | at most 10 us | 0 | 0 | 10 | met |
+<!-- rows: written by scripts/datasheet_rows.tcl, do not edit by hand -->
+| Row | Limit | tt | Worst | Where | Margin | Status | From |
+|---|---|---|---|---|---|---|---|
+| tracking_error | at most 3 % | 0.5441 | 0.6442 | ss_hot | 2.356 | met | schematic with the drawn core |
+| bandwidth | at least 10 MHz | 145 | 100.1 | ss_hot | 90.1 | met | schematic with the drawn core |
+| ripple | at most 60 mV | 40.76 | 41.12 | ff_cold venv=1.6 | 18.88 | met | schematic with the drawn core |
+| efficiency | at least 45 % | 71.34 | 68.54 | ff_cold | 23.54 | met | schematic with the drawn core |
+| quiescent_current | at most 8 mA | 6.608 | 6.608 | tt | 1.392 | met | schematic with the drawn core |
+| sampler_ratio_error | -4 to 4 % | 3.261 | 3.261 | tt iout=-0.03, 3sigma of 30 samples | 0.7389 | met | schematic with the drawn core |
+| model_agreement | -0.5 to 0.5 % | 0.0122 | 0.0122 | tt | 0.4878 | met | model, block runs on the schematic with the drawn core |
+| bandwidth_stretch | at least 20 MHz | 145 | 100.1 | ss_hot | 80.1 | met (stretch) | schematic with the drawn core |
+| efficiency_stretch | at least 60 % | 71.34 | 71.34 | tt | 11.34 | met (stretch) | schematic with the drawn core |
+| papr_tracking | at most 3 % | 0.6041 | 0.6041 | tt | 2.396 | met | schematic with the drawn core |
+| switcher_share | at least 95 % | 98.53 | 97.46 | ss_hot venv=1.6 | 2.46 | met | schematic with the drawn core |
+| switching_frequency | 5 to 20 MHz | 16.25 | 6.362 | ss_hot venv=2.4 | 1.362 | met | schematic with the drawn core |
+| phase_margin | at least 45 deg | 64.56 | 60.55 | ff_cold venv=2.4 | 15.55 | met | schematic with the drawn core |
+| startup | at most 10 us | 0 | 0 | tt ramp=1e-06 | 10 | met | schematic with the drawn core |
+| ripple_ss_hot_high_supply | at most 60 mV | not run | 44.02 | ss_hot vdd=3.6 venv=1.6 | 15.98 | met | schematic with the drawn core |
+| model_tracking_error | at most 3 % | 0.5563 | 0.7213 | ss_hot | 2.279 | met | model, block runs on the schematic with the drawn core |
+| model_efficiency | at least 45 % | 71.55 | 68.21 | ff_cold | 23.21 | met | model, block runs on the schematic with the drawn core |
+| model_switching_frequency_bottom | 5 to 20 MHz | 12.27 | 13.92 | ss_cold | 6.076 | met | model, block runs on the schematic with the drawn core |
+| model_switching_frequency_top | 5 to 20 MHz | 12.08 | 7.094 | ss_hot | 2.094 | met | model, block runs on the schematic with the drawn core |
+| model_switching_frequency_peak | at most 20 MHz | 16.62 | 17.96 | ff_cold | 2.035 | met | model, block runs on the schematic with the drawn core |
+| model_ripple_estimate | 0.67 to 1.5 | 1.019 | 0.883 | ss_cold | 0.213 | met | model, block runs on the schematic with the drawn core |
+| tracking_start_bias | at least 5 uA | 19.93 | 15.4 | ss_cold | 10.4 | met | schematic with the drawn core |
+| tracking_start_error | at most 50 mV | 10.47 | 10.47 | tt | 39.53 | met | schematic with the drawn core |
+| papr_start_bias | at least 5 uA | 19.96 | 19.96 | tt | 14.96 | met | schematic with the drawn core |
+| papr_start_error | at most 50 mV | 10.18 | 10.18 | tt | 39.82 | met | schematic with the drawn core |
+| ripple_start_bias | at least 5 uA | 19.93 | 15.39 | ss_cold venv=2.4 | 10.39 | met | schematic with the drawn core |
+| ripple_start_error | at most 50 mV | 13.78 | 17.94 | ss_hot venv=0.8 | 32.06 | met | schematic with the drawn core |
+| quiescent_start_bias | at least 5 uA | 19.94 | 19.94 | tt | 14.94 | met | schematic with the drawn core |
+| quiescent_start_error | at most 50 mV | 0.06805 | 0.06805 | tt | 49.93 | met | schematic with the drawn core |
+| quiescent_pwm_at_rail | at most 10 % | 0 | 0 | tt | 10 | met | schematic with the drawn core |
+| linear_ac_amplifier_current | at most 2 mA | 0.002711 | 0.00374 | ff_cold | 1.996 | met | schematic with the drawn core |
+| stability_amplifier_current | at most 2 mA | 0.003691 | 0.007437 | ss_hot venv=2.4 | 1.993 | met | schematic with the drawn core |
+| output_impedance | at most 1.4 ohm | 0.9524 | 1.359 | ss_hot | 0.04115 | met | schematic with the drawn core |
+| sampler_range | -10 to 10 % | -0.7813 | 2.932 | ss_hot iout=-0.03 venv=2.4 | 7.068 | met | schematic with the drawn core |
+| sampler_step_overshoot | at most 25 % | 32.09 | 34.69 | ff_cold iout=0 venv=1.6 | -9.689 | missed | schematic with the drawn core |
+| sampler_step_settle | at most 25 ns | 15.25 | 21.21 | ss_hot iout=0 venv=2.4 | 3.785 | met | schematic with the drawn core |
+| falling_edge_dead_time | at most 2 ns | 0.5029 | 0.9962 | ss_hot venv=2.4 | 1.004 | met | schematic with the drawn core |
+| sw_below_ground | at most 5 ns | 2.584 | 4.34 | ss_hot venv=2.4 | 0.6597 | met | schematic with the drawn core |
+| shoot_through | at most 1 mA | 1.919e-6 | 6.332e-06 | ss_hot venv=0.8 | 1 | met | schematic with the drawn core |
+| phase_margin_light_load | at least 45 deg | 53.3 | 48.4 | ff_cold rload=1000000000.0 venv=2.4 | 3.402 | met | schematic with the drawn core |
+| phase_margin_light_load_30ma | at least 45 deg | 32.8 | 28.42 | ff_cold iout=0.03 rload=1000000000.0 venv=0.8 | -16.58 | missed (stretch) | schematic with the drawn core |
+| sampler_ratio_error | -4 to 4 % | 3.261 | 3.261 | tt iout=-0.03, 3sigma of 30 samples | 0.7389 | met | extracted sampler |
+| hysteresis_half_width | 126 to 232 uA | 169.1 | 168.5 | ss_cold | 42.5 | met | extracted comparator |
+| hysteresis_center | -64 to 64 uA | 1.976 | 2.067 | ss_hot | 61.93 | met | extracted comparator |
+| comparator_delay_tt | at most 4 ns | 3.64 | 3.64 | tt | 0.36 | met | extracted comparator |
+| comparator_delay | at most 7 ns | 3.64 | 4.075 | ss_hot | 2.925 | met | extracted comparator |
+<!-- rows: end -->
 
-The drawn cells' own configurations (verdict SIGNOFF PASS for both, DRC with
-zero errors and an LVS match, every figure from the extracted netlist):
+Verdicts: signoff/babtrack.toml SIGNOFF OPEN (spec 37 of 38, open only
+sampler_step_overshoot, which is listed), signoff/current_sampler.toml and
+signoff/current_comparator.toml SIGNOFF PASS (DRC with zero errors and an
+LVS match). The drawn sampler is 24,250 um2 and the comparator 3,739 um2
+(`doc/current_sampler.png`, `doc/current_comparator.png`).
 
-| Row | Limit | tt | Worst over corners (where) | Margin | Status |
-|---|---|---|---|---|---|
-| sampler_ratio_error (current_sampler) | within 4 % | 3.261 | 3.261 (tt, -30 mA, 3 sigma of 30) | 0.74 | met |
-| hysteresis_half_width | 126 to 232 uA | 169.1 | 168.5 (ss_cold) | 42.5 | met |
-| hysteresis_center | within 64 uA | 1.976 | 2.067 (ss_hot) | 61.9 | met |
-| comparator_delay_tt | at most 4 ns | 3.64 | 3.64 (tt) | 0.36 | met |
-| comparator_delay | at most 7 ns | 3.64 | 4.075 (ss_hot) | 2.92 | met |
+The three planted faults were caught in that run. comparator_bias_doubled
+(the bias cell's comparator mirror drawn at twice its width) failed
+model_switching_frequency_top at 4.34 MHz at ss_hot, where the model bench
+read the doubled hysteresis from its comparator block run.
+one_sided_hysteresis failed switcher_share (91.3 % at ss_hot) on the extracted
+comparator, and runaway_vy_track failed comparator_delay_tt (4.32 ns at tt).
 
-The drawn sampler is 24,250 um2 and the comparator 3,739 um2
-(`doc/current_sampler.png`, `doc/current_comparator.png`, rendered by
-`make plots`).
+The model agrees with the transistors within 0.11 % of swing at every
+corner (0.012 % at tt, where the row is locked), and its ripple estimate is
+0.88 to 1.04 times the transistors' ripple on the same sine
+(`doc/datasheet.md`, "Model against transistors"). The model's two-tone
+products are at -95.7 dBc at tt, below the floor of the transistors' own
+two-tone record (`doc/two_tone.md`).
 
-The project's own rows in `signoff/babtrack.toml` (start-up guards, the bias
-point of the .ac benches, the sampler at the ends of the range and its step
-response, ripple at ss_hot with a 3.6 V supply, dead time and light-load
-stability):
-
-| Row | Limit | tt | Worst over corners (where) | Margin | Status |
-|---|---|---|---|---|---|
-| tracking_start_bias | at least 5 uA | 19.93 | 15.40 (ss_cold) | 10.4 | met |
-| tracking_start_error | at most 50 mV | 10.47 | 10.47 (tt) | 39.5 | met |
-| papr_start_bias | at least 5 uA | 19.96 | 19.96 (tt) | 15.0 | met |
-| papr_start_error | at most 50 mV | 10.18 | 10.18 (tt) | 39.8 | met |
-| ripple_start_bias | at least 5 uA | 19.93 | 15.39 (ss_cold, 2.4 V) | 10.4 | met |
-| ripple_start_error | at most 50 mV | 13.78 | 17.94 (ss_hot, 0.8 V) | 32.1 | met |
-| quiescent_start_bias | at least 5 uA | 19.94 | 19.94 (tt) | 14.9 | met |
-| quiescent_start_error | at most 50 mV | 0.068 | 0.068 (tt) | 49.9 | met |
-| quiescent_pwm_at_rail | at most 10 % | 0 | 0 (tt) | 10 | met |
-| linear_ac_amplifier_current | at most 2 mA | 0.0027 | 0.0037 (ff_cold) | 2.0 | met |
-| stability_amplifier_current | at most 2 mA | 0.0037 | 0.0074 (ss_hot, 2.4 V) | 1.99 | met |
-| output_impedance | at most 1.4 ohm | 0.952 | 1.359 (ss_hot) | 0.041 | met |
-| sampler_range | within 10 % | -0.781 | 2.932 (ss_hot, -30 mA, 2.4 V) | 7.07 | met |
-| sampler_step_overshoot | at most 25 % | 32.09 | 34.69 (ff_cold, 0 mA, 1.6 V) | -9.69 | missed, listed |
-| sampler_step_settle | at most 25 ns | 15.25 | 21.21 (ss_hot, 0 mA, 2.4 V) | 3.79 | met |
-| ripple_ss_hot_high_supply | at most 60 mV | not run at tt | 44.02 (ss_hot, 3.6 V) | 16.0 | met |
-| falling_edge_dead_time | at most 2 ns | 0.503 | 0.996 (ss_hot, 2.4 V) | 1.00 | met |
-| sw_below_ground | at most 5 ns | 2.584 | 4.34 (ss_hot, 2.4 V) | 0.66 | met |
-| shoot_through | at most 1 mA | 0.000002 | 0.000006 (ss_hot, 0.8 V) | 1.00 | met |
-| phase_margin_light_load | at least 45 deg | 53.3 | 48.4 (ff_cold, 20 pF alone, 2.4 V) | 3.4 | met |
-| phase_margin_light_load_30ma | at least 45 deg | 32.8 | 28.42 (ff_cold, +30 mA, 0.8 V) | -16.6 | missed (stretch) |
-
-Both planted faults were caught in that run: one_sided_hysteresis failed
-switcher_share (91.3 % at ss_hot) on the extracted comparator, and
-runaway_vy_track failed comparator_delay_tt (4.32 ns at tt). The open items are
-in `signoff/pending`. The model row waits for the Verilog-A model. The
-sampler's step overshoot is still missed after three recorded attempts
-(`doc/design_failures.md`); the bench now takes the output pair's current as
-its reference, which the replicas copy, where it used to take the amplifier
-pin's current, from which the output snubber and the Miller capacitors take
-part of a fast step (45.4 % at worst before, 34.7 % now). Two crossed-corner
-cases are listed (`doc/crossed_corners.md`). The ripple terms at each corner
+The open items are in `signoff/pending`. The sampler's step overshoot is
+still missed after three recorded attempts (`doc/design_failures.md`), two
+crossed-corner cases are listed (`doc/crossed_corners.md`), and the stretch
+row phase_margin_light_load_30ma is missed. The ripple terms at each corner
 are in `doc/ripple.md`.
 
 ### Margin aims
@@ -138,26 +148,32 @@ from `make mismatch` (`doc/sampler_mismatch.md`).
 
 ### CI time
 
-The run above took 26 minutes (1579 s) on 8 cores, against an aim of 30 (the
-run of 213d139, with the same figures, took 1663 s); the one before the changes
-below (commit 49aa5c5) took 52. Every whole-circuit
-transient simulates about 340 transistors, more than half of them the
-sampler's extracted fingers, and its time step is set by the switching edges:
-a ripple run of 3.25 us took 3 to 7 minutes with four runs on the machine
-(hand runs of the tt, ss_hot and ff_cold decks of the run of 00a20d9, extracted
-core).
-What was changed:
+The run above took 29 minutes (1756 s) on 8 cores, against an aim of 30
+minutes, with the whole circuit's configuration at four runs a core: 1331 s
+for the spec stage of signoff/babtrack.toml and 402 s for its two planted faults.
+Every whole-circuit transient simulates about 340 transistors, more than half
+of them the sampler's extracted fingers, and its time step is set by the
+switching edges. The spec stage's time is the simulators' total work over 8
+cores, apart from a tail in which the longest run finishes alone (below).
 
+- The model bench adds about 6 minutes of one core at each corner: its block
+  runs take about 100 s and its transistor run on the sine (2.6 us) about
+  260 s. Its planted fault reruns it at every corner beside the other
+  fault's four ripple runs, within the same 400 s.
 - The benches end where their figures are read. The circuit repeats itself
-  from 1.5 us on (figures equal to three digits or better against windows from
-  2 and 2.5 us, hand runs at tt, ss_hot and ff_cold), so the ripple bench reads
-  three periods from 1.5 us and ends at 2.35 us (was 4.2 us); the sampler bench
-  reads 2 to 2.5 us (was 3.5 to 4 us) and the step bench steps at 2 us (was
-  3 us). The figures of the run above agree with those of the run of 49aa5c5
-  within 0.3 %, apart from the step overshoot, whose reference changed.
-- The whole circuit's configuration keeps four runs a core going, so that all
-  its long transients start at once, and the drawn cells' configurations run
-  niced beside it.
+  from 1.5 us on, so the ripple bench reads three periods from 1.5 us and
+  ends at 2.35 us, the sampler bench reads 1.5 to 2 us, and the step bench
+  steps at 1.5 us. The tracking bench reads two envelope periods, 2 to 3 us
+  (four before). Each change gave the same figures: the sampler's 30-seed
+  row, its range row and the 36 step runs to every printed digit, and the
+  tracking error at every corner within 0.001 % from the saved waveforms of
+  the run of 0d8ba97 (the efficiency at tt moved from 71.32 to 71.34 %).
+- In the run of 8d1a5d8 the high-PAPR run, the longest single run, started
+  93 s after the others, because the configuration's pool of 32 filled with
+  the sampler's 30 seeds first, and it ran alone for its last 120 s. The
+  configuration now keeps eight runs a core going, so that it starts with
+  the others.
+- The drawn cells' configurations run niced beside it.
 
 Looser simulator tolerances were tried on the ripple deck at tt and left
 out: reltol = 1e-3 and trtol = 50 stopped with 'timestep too small', and
@@ -165,9 +181,6 @@ trtol = 20 saved a quarter of the time points but moved the time below ground
 by 1.5 %. The KLU solver gave no gain, because loading the device models, not
 solving the matrix, takes 84 % of the time (ngspice's rusage of a 2 us hand
 run of the tt deck at 1.6 V, extracted core).
-Of the run, 1178 s went to the spec stage of signoff/babtrack.toml and
-383 s to its planted fault, whose four ripple runs (one a corner, with the
-switching frequency at 18 to 26 MHz under the fault) come after the spec stage.
 
 ## Ports
 

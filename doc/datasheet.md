@@ -70,9 +70,61 @@ the amplifier, switching stage and bias cell as schematics with estimated
 wire loads), from a drawn cell's own extracted netlist, or from the model.
 
 The table is written by `make datasheet` from the values of the last
-`signoff run` of the three configurations. RUN_NOTE
+`signoff run` of the three configurations. The figures below come from
+`bash .ci/run` in a clean clone of commit 8d1a5d8 on 2026-12-20, with an
+empty HOME. Its verdicts were SIGNOFF OPEN for the whole circuit (only
+sampler_step_overshoot open) and SIGNOFF PASS for the sampler and the
+comparator.
 
 <!-- rows: written by scripts/datasheet_rows.tcl, do not edit by hand -->
+| Row | Limit | tt | Worst | Where | Margin | Status | From |
+|---|---|---|---|---|---|---|---|
+| tracking_error | at most 3 % | 0.5441 | 0.6442 | ss_hot | 2.356 | met | schematic with the drawn core |
+| bandwidth | at least 10 MHz | 145 | 100.1 | ss_hot | 90.1 | met | schematic with the drawn core |
+| ripple | at most 60 mV | 40.76 | 41.12 | ff_cold venv=1.6 | 18.88 | met | schematic with the drawn core |
+| efficiency | at least 45 % | 71.34 | 68.54 | ff_cold | 23.54 | met | schematic with the drawn core |
+| quiescent_current | at most 8 mA | 6.608 | 6.608 | tt | 1.392 | met | schematic with the drawn core |
+| sampler_ratio_error | -4 to 4 % | 3.261 | 3.261 | tt iout=-0.03, 3sigma of 30 samples | 0.7389 | met | schematic with the drawn core |
+| model_agreement | -0.5 to 0.5 % | 0.0122 | 0.0122 | tt | 0.4878 | met | model, block runs on the schematic with the drawn core |
+| bandwidth_stretch | at least 20 MHz | 145 | 100.1 | ss_hot | 80.1 | met (stretch) | schematic with the drawn core |
+| efficiency_stretch | at least 60 % | 71.34 | 71.34 | tt | 11.34 | met (stretch) | schematic with the drawn core |
+| papr_tracking | at most 3 % | 0.6041 | 0.6041 | tt | 2.396 | met | schematic with the drawn core |
+| switcher_share | at least 95 % | 98.53 | 97.46 | ss_hot venv=1.6 | 2.46 | met | schematic with the drawn core |
+| switching_frequency | 5 to 20 MHz | 16.25 | 6.362 | ss_hot venv=2.4 | 1.362 | met | schematic with the drawn core |
+| phase_margin | at least 45 deg | 64.56 | 60.55 | ff_cold venv=2.4 | 15.55 | met | schematic with the drawn core |
+| startup | at most 10 us | 0 | 0 | tt ramp=1e-06 | 10 | met | schematic with the drawn core |
+| ripple_ss_hot_high_supply | at most 60 mV | not run | 44.02 | ss_hot vdd=3.6 venv=1.6 | 15.98 | met | schematic with the drawn core |
+| model_tracking_error | at most 3 % | 0.5563 | 0.7213 | ss_hot | 2.279 | met | model, block runs on the schematic with the drawn core |
+| model_efficiency | at least 45 % | 71.55 | 68.21 | ff_cold | 23.21 | met | model, block runs on the schematic with the drawn core |
+| model_switching_frequency_bottom | 5 to 20 MHz | 12.27 | 13.92 | ss_cold | 6.076 | met | model, block runs on the schematic with the drawn core |
+| model_switching_frequency_top | 5 to 20 MHz | 12.08 | 7.094 | ss_hot | 2.094 | met | model, block runs on the schematic with the drawn core |
+| model_switching_frequency_peak | at most 20 MHz | 16.62 | 17.96 | ff_cold | 2.035 | met | model, block runs on the schematic with the drawn core |
+| model_ripple_estimate | 0.67 to 1.5 | 1.019 | 0.883 | ss_cold | 0.213 | met | model, block runs on the schematic with the drawn core |
+| tracking_start_bias | at least 5 uA | 19.93 | 15.4 | ss_cold | 10.4 | met | schematic with the drawn core |
+| tracking_start_error | at most 50 mV | 10.47 | 10.47 | tt | 39.53 | met | schematic with the drawn core |
+| papr_start_bias | at least 5 uA | 19.96 | 19.96 | tt | 14.96 | met | schematic with the drawn core |
+| papr_start_error | at most 50 mV | 10.18 | 10.18 | tt | 39.82 | met | schematic with the drawn core |
+| ripple_start_bias | at least 5 uA | 19.93 | 15.39 | ss_cold venv=2.4 | 10.39 | met | schematic with the drawn core |
+| ripple_start_error | at most 50 mV | 13.78 | 17.94 | ss_hot venv=0.8 | 32.06 | met | schematic with the drawn core |
+| quiescent_start_bias | at least 5 uA | 19.94 | 19.94 | tt | 14.94 | met | schematic with the drawn core |
+| quiescent_start_error | at most 50 mV | 0.06805 | 0.06805 | tt | 49.93 | met | schematic with the drawn core |
+| quiescent_pwm_at_rail | at most 10 % | 0 | 0 | tt | 10 | met | schematic with the drawn core |
+| linear_ac_amplifier_current | at most 2 mA | 0.002711 | 0.00374 | ff_cold | 1.996 | met | schematic with the drawn core |
+| stability_amplifier_current | at most 2 mA | 0.003691 | 0.007437 | ss_hot venv=2.4 | 1.993 | met | schematic with the drawn core |
+| output_impedance | at most 1.4 ohm | 0.9524 | 1.359 | ss_hot | 0.04115 | met | schematic with the drawn core |
+| sampler_range | -10 to 10 % | -0.7813 | 2.932 | ss_hot iout=-0.03 venv=2.4 | 7.068 | met | schematic with the drawn core |
+| sampler_step_overshoot | at most 25 % | 32.09 | 34.69 | ff_cold iout=0 venv=1.6 | -9.689 | missed | schematic with the drawn core |
+| sampler_step_settle | at most 25 ns | 15.25 | 21.21 | ss_hot iout=0 venv=2.4 | 3.785 | met | schematic with the drawn core |
+| falling_edge_dead_time | at most 2 ns | 0.5029 | 0.9962 | ss_hot venv=2.4 | 1.004 | met | schematic with the drawn core |
+| sw_below_ground | at most 5 ns | 2.584 | 4.34 | ss_hot venv=2.4 | 0.6597 | met | schematic with the drawn core |
+| shoot_through | at most 1 mA | 1.919e-6 | 6.332e-06 | ss_hot venv=0.8 | 1 | met | schematic with the drawn core |
+| phase_margin_light_load | at least 45 deg | 53.3 | 48.4 | ff_cold rload=1000000000.0 venv=2.4 | 3.402 | met | schematic with the drawn core |
+| phase_margin_light_load_30ma | at least 45 deg | 32.8 | 28.42 | ff_cold iout=0.03 rload=1000000000.0 venv=0.8 | -16.58 | missed (stretch) | schematic with the drawn core |
+| sampler_ratio_error | -4 to 4 % | 3.261 | 3.261 | tt iout=-0.03, 3sigma of 30 samples | 0.7389 | met | extracted sampler |
+| hysteresis_half_width | 126 to 232 uA | 169.1 | 168.5 | ss_cold | 42.5 | met | extracted comparator |
+| hysteresis_center | -64 to 64 uA | 1.976 | 2.067 | ss_hot | 61.93 | met | extracted comparator |
+| comparator_delay_tt | at most 4 ns | 3.64 | 3.64 | tt | 0.36 | met | extracted comparator |
+| comparator_delay | at most 7 ns | 3.64 | 4.075 | ss_hot | 2.925 | met | extracted comparator |
 <!-- rows: end -->
 
 Rows marked stretch gate nothing. sampler_step_overshoot is missed after
@@ -84,9 +136,20 @@ signoff/pending.
 The model bench runs the cycle-averaged model (model.md) and the transistors
 on one period of the 2 MHz sine at each corner, with the model's parameters
 taken from block runs at that corner. model_agreement, the model's error less
-the transistors', is locked at tt only.
+the transistors', is locked at tt only. Figures from the same run, written by
+`make datasheet` from the model bench's output at each corner. The
+transistors' switching frequency at 0.8 and 2.4 V here is the inverse of the
+one period that holds the sine's lowest or highest point, so it scatters. The
+ripple bench's steady figures are steadier (tt: 12.6 MHz at 0.8 V, 11.1 MHz at
+2.4 V; ss_hot: 11.3 and 6.36 MHz).
 
 <!-- model: written by scripts/datasheet_rows.tcl, do not edit by hand -->
+| Corner | Error, model (%) | Error, transistors (%) | Agreement (%) | Efficiency, model (%) | Efficiency, transistors (%) | fsw at 0.8 V, model (MHz) | fsw at 0.8 V, transistors (MHz) | fsw at 2.4 V, model (MHz) | fsw at 2.4 V, transistors (MHz) | Ripple, model (mV rms) | Ripple, transistors (mV rms) | Model IM3 (dBc) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.5563 | 0.5441 | 0.0122 | 71.55 | 71.35 | 12.27 | 15.5 | 12.08 | 8.868 | 8.835 | 8.669 | -95.7 |
+| ss_cold | 0.5607 | 0.6407 | -0.08 | 76.27 | 76.69 | 13.92 | 17.6 | 8.929 | 6.465 | 8.925 | 10.1 | -89.67 |
+| ss_hot | 0.7213 | 0.6177 | 0.1036 | 73.81 | 72.82 | 11.26 | 9.086 | 7.094 | 5.043 | 11.49 | 11.31 | -86.09 |
+| ff_cold | 0.4598 | 0.4533 | 0.0065 | 68.21 | 68.6 | 12.57 | 16.5 | 15.61 | 14.07 | 7.333 | 7.065 | -104 |
 <!-- model: end -->
 
 ## Plots
