@@ -187,10 +187,11 @@ answered with it (doc/model.md).
        A sqrt(2 t_edge f) with A = L_edge (VDD/Rp)/t_edge. L_eq is read where
        the amplifier works. The output pair's gm rises with its current, so
        L_eq at 10 MHz falls from 15 nH at zero current to 7 nH at +-12 mA
-       (tt, 1.6 V). The model takes the rms of L_eq over the currents that
+       (tt, 1.6 V, the model bench's amp_ac block run on the schematic
+       amplifier). The model takes the rms of L_eq over the currents that
        the coil's triangle sweeps, and L_edge at the triangle's ends, each at
        0.8, 1.6 and 2.4 V. Read at zero current alone, the estimate was 40 %
-       high at tt.
+       high at tt (model bench, hand run before commit b273f0c).
      - Now: project row model_ripple_estimate (model's ripple rms over the
        transistors' on the same sine, 0.67 to 1.5, every corner). The ripple
        bench prints the transistors' ripple_rms_mv at each level.

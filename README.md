@@ -125,6 +125,10 @@ corner (0.012 % at tt, where the row is locked), and its ripple estimate is
 products are at -95.7 dBc at tt, below the floor of the transistors' own
 two-tone record (`doc/two_tone.md`).
 
+`signoff run --release` on each configuration (`doc/release.md`) gave SIGNOFF
+PASS for the sampler and the comparator and SIGNOFF FAIL for the whole
+circuit, on sampler_step_overshoot alone, which has no out_of_reach entry.
+
 The open items are in `signoff/pending`. The sampler's step overshoot is
 still missed after three recorded attempts (`doc/design_failures.md`), two
 crossed-corner cases are listed (`doc/crossed_corners.md`), and the stretch

@@ -47,7 +47,8 @@ added in quadrature to the averaged tracking error.
 - Square part: A = VDD L_eq / L, rms A sqrt(D (1 - D)). L_eq is the rms of
   the amplifier's reactive output impedance over the currents that the
   triangle sweeps, because the output pair's gm rises with its current and
-  L_eq falls to half within 12 mA.
+  L_eq falls to half within 12 mA (15.3 nH to about 7 nH at tt and 1.6 V, amp_ac
+  block run on the schematic amplifier, commit 8d1a5d8).
 - Edge spike: amplitude L_edge (VDD/Rp) / t_edge for t_edge twice a period,
   rms A sqrt(2 t_edge f). L_edge is L_eq at the triangle's ends, where the
   edges come.
