@@ -34,7 +34,7 @@ Verilog-A model is described in `doc/model.md`.
 ## Results
 
 All figures below come from one run: `bash .ci/run` in a clean clone of
-commit 8d1a5d8 on 2026-12-20, with an empty HOME, which took 29 minutes (1756 s) on
+commit c26a887 on 2026-12-20, with an empty HOME, which took 28 minutes (1709 s) on
 8 cores (the three configurations side by side; see "CI time" below). The
 sampler and the comparator are drawn, and every configuration simulates their
 extracted netlists (Magic, capacitance only). The amplifier, switching stage
@@ -152,9 +152,10 @@ from `make mismatch` (`doc/sampler_mismatch.md`).
 
 ### CI time
 
-The run above took 29 minutes (1756 s) on 8 cores, against an aim of 30
-minutes, with the whole circuit's configuration at four runs a core: 1331 s
-for the spec stage of signoff/babtrack.toml and 402 s for its two planted faults.
+The run above took 28 minutes (1709 s) on 8 cores, against an aim of 30
+minutes: 1325 s for the spec stage of signoff/babtrack.toml and 358 s for its
+two planted faults. The run of 8d1a5d8, with the same values and the whole
+circuit's configuration at four runs a core, took 1756 s (1331 s and 402 s).
 Every whole-circuit transient simulates about 340 transistors, more than half
 of them the sampler's extracted fingers, and its time step is set by the
 switching edges. The spec stage's time is the simulators' total work over 8
@@ -176,7 +177,8 @@ cores, apart from a tail in which the longest run finishes alone (below).
   93 s after the others, because the configuration's pool of 32 filled with
   the sampler's 30 seeds first, and it ran alone for its last 120 s. The
   configuration now keeps eight runs a core going, so that it starts with
-  the others.
+  the others. Its spec stage then took 1325 s in the run above and 1293 s in
+  the release run (`doc/release.md`), against 1331 s before.
 - The drawn cells' configurations run niced beside it.
 
 Looser simulator tolerances were tried on the ripple deck at tt and left

@@ -71,8 +71,9 @@ wire loads), from a drawn cell's own extracted netlist, or from the model.
 
 The table is written by `make datasheet` from the values of the last
 `signoff run` of the three configurations. The figures below come from
-`bash .ci/run` in a clean clone of commit 8d1a5d8 on 2026-12-20, with an
-empty HOME. Its verdicts were SIGNOFF OPEN for the whole circuit (only
+`bash .ci/run` in a clean clone of commit c26a887 on 2026-12-20, with an
+empty HOME (the values of the run of 8d1a5d8 and of the release run were
+identical). Its verdicts were SIGNOFF OPEN for the whole circuit (only
 sampler_step_overshoot open) and SIGNOFF PASS for the sampler and the
 comparator.
 

@@ -1,7 +1,7 @@
 # Release run
 
 We ran `signoff run CONFIG --release` once on each configuration, on commit
-a4f14e6 on 2026-12-20, side by side as CI runs them (signoff/babtrack.toml
+a4f14e6 on 2026-12-20 (the working tree had edits in doc/ only), side by side as CI runs them (signoff/babtrack.toml
 with eight runs a core, the two drawn cells' configurations niced), on
 8 cores. A release run holds the same bars as `signoff run`, and nothing may
 stay open in signoff/pending.
