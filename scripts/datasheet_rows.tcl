@@ -2,6 +2,7 @@
 # the configurations' rows.
 
 package require csv
+source [file join [file dirname [info script]] model_params.tcl]
 
 namespace eval rows {
     variable begin "<!-- rows: written by scripts/datasheet_rows.tcl, do not edit by hand -->"
@@ -159,13 +160,7 @@ proc rows::printed {path} {
     set stream [open $path r]
     set text [read $stream]
     close $stream
-    set figures [dict create]
-    foreach line [split $text "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    model_params::figures $path $text {}
 }
 
 proc rows::model_table {folder} {
@@ -181,7 +176,7 @@ proc rows::model_table {folder} {
         set figures [printed [file join $folder $corner command.log]]
         set cells [list $corner]
         foreach name $columns {
-            if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+            if {![dict exists $figures $name]} {
                 error "rows: the model bench printed no $name at $corner"
             }
             lappend cells [number [dict get $figures $name]]

@@ -492,13 +492,7 @@ proc model_params::interpolate {xs ys x} {
     if {$x < [lindex $pairs 0 0] || $x > [lindex $pairs end 0]} {
         error "model_params: $x lies outside the table ([lindex $pairs 0 0] to [lindex $pairs end 0])"
     }
-    for {set index 1} {$index < [llength $pairs]} {incr index} {
-        lassign [lindex $pairs [expr {$index - 1}]] x0 y0
-        lassign [lindex $pairs $index] x1 y1
-        if {$x <= $x1} {
-            return [expr {$x1 == $x0 ? $y1 : $y0 + ($y1 - $y0) * ($x - $x0) / double($x1 - $x0)}]
-        }
-    }
+    lindex [waveform::resample [lmap pair $pairs {lindex $pair 0}] [lmap pair $pairs {lindex $pair 1}] [list $x]] 0
 }
 
 # Rms of a tabulated y over x spread evenly on [low, high], by 200 steps of the

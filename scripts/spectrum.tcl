@@ -150,12 +150,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
     }
 
-    # Relative paths are read in the run's folder when signoff runs the script
-    set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
     set path [dict get $options -file]
-    if {[file pathtype $path] eq "relative"} {
-        set path [file join $folder $path]
-    }
 
     if {[catch {
         set table [waveform::read_table $path]

@@ -27,7 +27,9 @@ loop.
 ```
 
 The comparator turns the PMOS switch on once the amplifier sources more than
-about 8.4 mA and the NMOS switch once it sinks more than that, so the
+about 8.4 mA and the NMOS switch once it sinks more than that (tt, the model
+bench's comparator block run on the extracted comparator in the CI run of
+c26a887), so the
 amplifier's mean current stays near zero and the inductor carries the load's
 mean current.
 

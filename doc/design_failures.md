@@ -298,6 +298,13 @@ before it, with the drawn sampler and comparator extracted.
 - **Operating point with NaN.** The model divided by VDD, which Newton's
   first iteration leaves at zero, and a DC sweep of the model failed. The
   divisors are now held at 0.1 V or more.
+- **Loop-delay run stopped under the planted fault.** In the clean-clone CI
+  run of 0d8ba97 the model fault's run at ff_cold stopped with 'timestep too
+  small' at 251 ns of the 2.4 V loop-delay run, so the fault was not caught
+  (a crash is no catch). The deck let the step grow to 10 ns between the
+  ramps. With the 0.5 ns limit of the whole-circuit benches the same faulted
+  deck ran at every level (hand run of its run folder's deck), and the CI runs
+  of 8d1a5d8 and c26a887 caught the fault at ss_hot.
 - **A figure split by a simulator note.** ngspice buffers its standard output
   and not its standard error, so a gmin-stepping note landed inside a printed
   figure of the amplifier's .ac deck and the parameter extraction stopped. The

@@ -63,9 +63,9 @@ pair, which are the only terms that bend a 0.35 V tone below the coil's slope
 limits. They lie about 9 dB below the transistors' figures, which are the
 floor of the transistor record (below), so the transistor run bounds the
 products without measuring them. At the other corners the model's IM3 is
--86.1 dBc (ss_hot), -89.7 dBc (ss_cold) and -104.0 dBc (ff_cold), from hand
-runs of the model bench (`signoff sim signoff/babtrack.toml model --corner
-CORNER`) on the tree of b273f0c.
+-86.1 dBc (ss_hot), -89.7 dBc (ss_cold) and -104.0 dBc (ff_cold), from the
+model bench in the clean-clone CI run of c26a887 (tt there: -95.7 dBc, as
+above).
 
 The transistor column comes from `make two-tone` on commit 53b4535 with
 uncommitted changes, none of them in the circuits, the layout scripts or the
