@@ -156,6 +156,14 @@ The run above took 28 minutes (1709 s) on 8 cores, against an aim of 30
 minutes: 1325 s for the spec stage of signoff/babtrack.toml and 358 s for its
 two planted faults. The run of 8d1a5d8, with the same values and the whole
 circuit's configuration at four runs a core, took 1756 s (1331 s and 402 s).
+The last clean-clone run, of 8179616, whose changes after c26a887 are a
+review of Tcl helpers and notes, gave the same values in every
+configuration and passed, but took 32 minutes (1934 s: 1526 s and 387 s), over
+the aim. Its runs were slower across the board (the tracking run at tt took
+1234 s against 1090 s in the run of 8d1a5d8, with the same runs beside it), so the
+machine's speed moves the total by more than 10 %, and 30 minutes is not held
+with margin. The next lever is the model bench's transistor run, 260 s of
+one core at each corner, which the locked row needs at tt only.
 Every whole-circuit transient simulates about 340 transistors, more than half
 of them the sampler's extracted fingers, and its time step is set by the
 switching edges. The spec stage's time is the simulators' total work over 8
