@@ -184,8 +184,9 @@ cores, apart from a tail in which the longest run finishes alone (below).
 - In the run of 8d1a5d8 the high-PAPR run, the longest single run, started
   93 s after the others, because the configuration's pool of 32 filled with
   the sampler's 30 seeds first, and it ran alone for its last 120 s. The
-  configuration now keeps eight runs a core going, so that it starts with
-  the others. Its spec stage then took 1325 s in the run above and 1293 s in
+  configuration now keeps eight runs a core going, but the high-PAPR run
+  still started 95 s in, in the run of 8179616, so the pool size is not what
+  holds it back. The spec stage took 1325 s in the run above and 1293 s in
   the release run (`doc/release.md`), against 1331 s before.
 - The drawn cells' configurations run niced beside it.
 
