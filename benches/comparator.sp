@@ -18,7 +18,7 @@ rsample isense 0 4.6meg
 csample isense 0 120f
 
 * COMPARATOR
-xdut isense pwm ib_cmp avdd 0 current_comparator
+xdut isense pwm ib_cmp avdd 0 avdd 0 current_comparator
 
 * SWITCHING STAGE INPUTS
 * The six devices of the switching stage whose gates pwm drives, as three inverters with

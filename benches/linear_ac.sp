@@ -9,7 +9,7 @@ venv_src envsrc 0 dc {venv} ac 1
 rsource envsrc inp 50
 
 * AMPLIFIER IN UNITY GAIN
-xamp inp out amp_out pgate ngate ib_amp avdd 0 linear_amplifier
+xamp inp out amp_out pgate ngate ib_amp avdd 0 avdd 0 linear_amplifier
 .include ac_fixture.inc
 
 * OUTPUT IMPEDANCE PROBE

@@ -5,11 +5,13 @@ babtrack quiescent current, no load and no inductor
 * The switching stage has its own rail, so avdd carries only amplifier, sampler, comparator and bias cell.
 vavdd avdd 0 pwl(0 0 1u {vdd})
 vpvdd pvdd 0 pwl(0 0 1u {vdd})
+ven en_src 0 pwl(0 0 1u {vdd})
+ren en_src en 1k
 
 * MODULATOR
 venv_src envsrc 0 dc {venv}
 renv envsrc env 50
-xdut env out sw avdd pvdd 0 babtrack
+xdut env en out sw avdd pvdd 0 0 babtrack
 .include ../circuits/babtrack.spice
 
 .save v(out) v(envsrc) v(avdd) v(xdut.pwm) i(vavdd) @n.xdut.xbias.xoa.nsg13_hv_nmos[ids]

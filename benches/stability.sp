@@ -9,7 +9,7 @@ venv_src envsrc 0 dc {venv} ac 0
 rsource envsrc inp 50
 
 * AMPLIFIER
-xamp inp inn amp_out pgate ngate ib_amp avdd 0 linear_amplifier
+xamp inp inn amp_out pgate ngate ib_amp avdd 0 avdd 0 linear_amplifier
 .include ac_fixture.inc
 
 * LOOP BREAK

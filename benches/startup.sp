@@ -8,7 +8,7 @@ vramp src 0 pwl(0 0 1u 0 {1u + ramp} {vdd})
 rsupply src avdd 0.1
 
 * BIAS CELL AND LOADS
-xbias ib_amp ib_smp ib_cmp avdd 0 bias_cell
+xbias avdd en_b ib_amp ib_smp ib_cmp avdd 0 bias_cell
 vamp load_amp ib_amp 0
 xload_amp load_amp load_amp avdd avdd sg13_hv_pmos w=4u l=1u
 xload_smp ib_smp ib_smp avdd avdd sg13_hv_pmos w=4u l=1u

@@ -1,12 +1,12 @@
-.subckt current_sampler pgate ngate out isense ib_smp avdd gnd
+.subckt current_sampler pgate ngate out isense ib_smp avdd vss
 
 * BIAS
 xbp0 ib_smp ib_smp avdd avdd sg13_hv_pmos w=40u l=2u ng=4 $ takes the 20 uA reference
 xbp1 vbn ib_smp avdd avdd sg13_hv_pmos w=40u l=2u ng=4
-xbn1 vbn vbn gnd gnd sg13_hv_nmos w=10u l=2u ng=1
+xbn1 vbn vbn vss vss sg13_hv_nmos w=10u l=2u ng=1
 xbp2 vcn ib_smp avdd avdd sg13_hv_pmos w=20u l=2u ng=2 $ 10 uA
-xbn2 vcn vcn gnd gnd sg13_hv_nmos w=1u l=4u ng=1 $ NMOS cascode gate near 1.5 V
-xbn3 vcp vbn gnd gnd sg13_hv_nmos w=5u l=2u ng=1 $ 10 uA
+xbn2 vcn vcn vss vss sg13_hv_nmos w=1u l=4u ng=1 $ NMOS cascode gate near 1.5 V
+xbn3 vcp vbn vss vss sg13_hv_nmos w=5u l=2u ng=1 $ 10 uA
 xbp3 vcp vcp avdd avdd sg13_hv_pmos w=2u l=2.4u ng=1 $ PMOS cascode gate near avdd - 1.6 V
 
 * PMOS REPLICA
@@ -20,12 +20,12 @@ xrepp3 dp pgate avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
 * Each half adds a floor current that keeps its loop's gm up near zero replica
 * current. Both floors reach isense as 40 uA and cancel there.
 xfloorp dp ib_smp avdd avdd sg13_hv_pmos w=80u l=2u ng=8 $ 40 uA floor
-xcn1 dp vcn an1 gnd sg13_hv_nmos w=40u l=0.5u ng=4 $ drain hold, keeps an1 near 0.4 V
-xmn1a an1 gn gnd gnd sg13_hv_nmos w=60u l=1.2u ng=6 $ 2 x 72 um2 against VT and L mismatch
-xmn1b an1 gn gnd gnd sg13_hv_nmos w=60u l=1.2u ng=6
-xmn2a an2 gn gnd gnd sg13_hv_nmos w=60u l=1.2u ng=6
-xmn2b an2 gn gnd gnd sg13_hv_nmos w=60u l=1.2u ng=6
-xcn2 isense vcn an2 gnd sg13_hv_nmos w=40u l=0.5u ng=4
+xcn1 dp vcn an1 vss sg13_hv_nmos w=40u l=0.5u ng=4 $ drain hold, keeps an1 near 0.4 V
+xmn1a an1 gn vss vss sg13_hv_nmos w=60u l=1.2u ng=6 $ 2 x 72 um2 against VT and L mismatch
+xmn1b an1 gn vss vss sg13_hv_nmos w=60u l=1.2u ng=6
+xmn2a an2 gn vss vss sg13_hv_nmos w=60u l=1.2u ng=6
+xmn2b an2 gn vss vss sg13_hv_nmos w=60u l=1.2u ng=6
+xcn2 isense vcn an2 vss sg13_hv_nmos w=40u l=0.5u ng=4
 
 * PMOS REPLICA DRAIN EQUALISER
 * Complementary pairs cover out from 0.8 V to 2.4 V. The NMOS pair's currents come
@@ -33,33 +33,33 @@ xcn2 isense vcn an2 gnd sg13_hv_nmos w=40u l=0.5u ng=4
 xqp1 qnl1 dp qsp qsp sg13_hv_pmos w=20u l=1u ng=2 $ works for out below 1.9 V
 xqp2 gn out qsp qsp sg13_hv_pmos w=20u l=1u ng=2
 xqpt qsp ib_smp avdd avdd sg13_hv_pmos w=40u l=2u ng=4 $ 20 uA
-xqnl1 qnl1 qnl1 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
-xqnl2 gn qnl1 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
-xqn1 qpl1 dp qsn gnd sg13_hv_nmos w=10u l=1u ng=1 $ works for out above 1.2 V
-xqn2 qpl2 out qsn gnd sg13_hv_nmos w=10u l=1u ng=1
-xqnt qsn vbn gnd gnd sg13_hv_nmos w=10u l=2u ng=1 $ 20 uA
+xqnl1 qnl1 qnl1 vss vss sg13_hv_nmos w=4u l=0.5u ng=1
+xqnl2 gn qnl1 vss vss sg13_hv_nmos w=4u l=0.5u ng=1
+xqn1 qpl1 dp qsn vss sg13_hv_nmos w=10u l=1u ng=1 $ works for out above 1.2 V
+xqn2 qpl2 out qsn vss sg13_hv_nmos w=10u l=1u ng=1
+xqnt qsn vbn vss vss sg13_hv_nmos w=10u l=2u ng=1 $ 20 uA
 xqpl1 qpl1 qpl1 avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
 xqpl1m gn qpl1 avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
 xqpl2 qpl2 qpl2 avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
 xqpl2m qnl1 qpl2 avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
 xccn gn zn cap_cmim w=28u l=28u $ 1.2 pF
-xrzn zn dp gnd rppd w=1u l=1u $ 0.33 kohm, a larger value lowers the feedforward zero
+xrzn zn dp vss rppd w=1u l=1u $ 0.33 kohm, a larger value lowers the feedforward zero
 
 * NMOS REPLICA
 * Six fingers, 1:25, to halve the variance of the device with the larger A_VT.
 * The PMOS fold below is 2:1, so isense still carries 1:50.
-xrepn1 dn ngate gnd gnd sg13_hv_nmos w=10u l=0.5u ng=1 $ 1:25 of the output NMOS
-xrepn2 dn ngate gnd gnd sg13_hv_nmos w=10u l=0.5u ng=1
-xrepn3 dn ngate gnd gnd sg13_hv_nmos w=10u l=0.5u ng=1
-xrepn4 dn ngate gnd gnd sg13_hv_nmos w=10u l=0.5u ng=1
-xrepn5 dn ngate gnd gnd sg13_hv_nmos w=10u l=0.5u ng=1
-xrepn6 dn ngate gnd gnd sg13_hv_nmos w=10u l=0.5u ng=1
+xrepn1 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1 $ 1:25 of the output NMOS
+xrepn2 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
+xrepn3 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
+xrepn4 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
+xrepn5 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
+xrepn6 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
 
 * PMOS FOLD MIRROR
 * The fold is 2:1 and each side keeps the current density of a 1:1 fold at 1:50.
 * At 2.4 V out and a 3.0 V supply only 0.6 V is left for the mirror and its
 * cascode, and at twice the density the input side falls into triode.
-xfloorn dn vbn gnd gnd sg13_hv_nmos w=40u l=2u ng=4 $ 80 uA floor, 40 uA after the fold
+xfloorn dn vbn vss vss sg13_hv_nmos w=40u l=2u ng=4 $ 80 uA floor, 40 uA after the fold
 xcp1 dn vcp ap1 ap1 sg13_hv_pmos w=200u l=0.5u ng=20 $ drain hold, keeps ap1 near avdd - 0.4 V
 xmp1a ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4 $ 8 x 32 um2, twice the output side
 xmp1b ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
@@ -76,20 +76,20 @@ xmp2d ap2 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
 xcp2 isense vcp ap2 ap2 sg13_hv_pmos w=100u l=0.5u ng=10 $ half of xcp1, at its current density
 
 * NMOS REPLICA DRAIN EQUALISER
-xrn1 rpl dn rsn gnd sg13_hv_nmos w=10u l=1u ng=1 $ works for out above 1.2 V
-xrn2 gp out rsn gnd sg13_hv_nmos w=10u l=1u ng=1
-xrnt rsn vbn gnd gnd sg13_hv_nmos w=10u l=2u ng=1 $ 20 uA
+xrn1 rpl dn rsn vss sg13_hv_nmos w=10u l=1u ng=1 $ works for out above 1.2 V
+xrn2 gp out rsn vss sg13_hv_nmos w=10u l=1u ng=1
+xrnt rsn vbn vss vss sg13_hv_nmos w=10u l=2u ng=1 $ 20 uA
 xrpl1 rpl rpl avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
 xrpl2 gp rpl avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
 xrp1 rnl1 dn rsp rsp sg13_hv_pmos w=20u l=1u ng=2 $ works for out below 1.9 V
 xrp2 rnl2 out rsp rsp sg13_hv_pmos w=20u l=1u ng=2
 xrpt rsp ib_smp avdd avdd sg13_hv_pmos w=40u l=2u ng=4 $ 20 uA
-xrnl1 rnl1 rnl1 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
-xrnl1m gp rnl1 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
-xrnl2 rnl2 rnl2 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
-xrnl2m rpl rnl2 gnd gnd sg13_hv_nmos w=4u l=0.5u ng=1
+xrnl1 rnl1 rnl1 vss vss sg13_hv_nmos w=4u l=0.5u ng=1
+xrnl1m gp rnl1 vss vss sg13_hv_nmos w=4u l=0.5u ng=1
+xrnl2 rnl2 rnl2 vss vss sg13_hv_nmos w=4u l=0.5u ng=1
+xrnl2m rpl rnl2 vss vss sg13_hv_nmos w=4u l=0.5u ng=1
 xccp1 gp zp cap_cmim w=27u l=27u $ 2.2 pF in two halves, the PMOS fold has less gm at the floor
 xccp2 gp zp cap_cmim w=27u l=27u $ the kit's MIM is at most 30 um a side
-xrzp zp dn gnd rppd w=1u l=1u $ 0.33 kohm
+xrzp zp dn vss rppd w=1u l=1u $ 0.33 kohm
 
 .ends current_sampler

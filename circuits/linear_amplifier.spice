@@ -1,35 +1,35 @@
-.subckt linear_amplifier inp inn out pgate ngate ib_amp avdd gnd
+.subckt linear_amplifier inp inn out pgate ngate ib_amp en en_b avdd vss
 
 * BIAS
 xmb1 ib_amp ib_amp avdd avdd sg13_hv_pmos w=8u l=1u ng=1 $ takes the 20 uA reference
 xmb2 nref ib_amp avdd avdd sg13_hv_pmos w=16u l=1u ng=2 $ 40 uA
-xmb3 nref nref gnd gnd sg13_hv_nmos w=4u l=1u ng=1 $ NMOS reference diode
+xmb3 nref nref vss vss sg13_hv_nmos w=4u l=1u ng=1 $ NMOS reference diode
 xmb4 vcn ib_amp avdd avdd sg13_hv_pmos w=8u l=1u ng=1 $ 20 uA
-xmb5 vcn vcn gnd gnd sg13_hv_nmos w=1u l=2u ng=1 $ puts sn1 and sn2 near 0.35 V
-xmb6 vcp nref gnd gnd sg13_hv_nmos w=2u l=1u ng=1 $ 20 uA
+xmb5 vcn vcn vss vss sg13_hv_nmos w=1u l=2u ng=1 $ puts sn1 and sn2 near 0.35 V
+xmb6 vcp nref vss vss sg13_hv_nmos w=2u l=1u ng=1 $ 20 uA
 xmb7 vcp vcp avdd avdd sg13_hv_pmos w=4u l=2u ng=1 $ puts sp1 and sp2 near avdd - 0.4 V
 
 * CLASS-AB BIAS
 * Each stack repeats the output device and the control device of its side at one
 * current density, so the output pair idles near 3.2 mA.
 xmb8 vabn ib_amp avdd avdd sg13_hv_pmos w=16u l=1u ng=2 $ 40 uA
-xmb9 vabn vabn midn gnd sg13_hv_nmos w=16u l=0.5u ng=2 $ copies xm26
-xmb10 midn midn gnd gnd sg13_hv_nmos w=22u l=0.5u ng=3 $ copies the output NMOS
-xmb11 vabp nref gnd gnd sg13_hv_nmos w=4u l=1u ng=1 $ 40 uA
+xmb9 vabn vabn midn vss sg13_hv_nmos w=16u l=0.5u ng=2 $ copies xm26
+xmb10 midn midn vss vss sg13_hv_nmos w=22u l=0.5u ng=3 $ copies the output NMOS
+xmb11 vabp nref vss vss sg13_hv_nmos w=4u l=1u ng=1 $ 40 uA
 xmb12 vabp vabp midp avdd sg13_hv_pmos w=32u l=0.5u ng=4 $ copies xm25
 xmb13 midp midp avdd avdd sg13_hv_pmos w=22u l=0.5u ng=3 $ copies the output PMOS
 
 * NMOS INPUT PAIR
-xmtn ntail nref gnd gnd sg13_hv_nmos w=90u l=1u ng=9 $ tail, 0.9 mA
-xm1 sp1 inn ntail gnd sg13_hv_nmos w=400u l=0.5u ng=40 $ wide for gm at 0.4 mA
-xm2 sp2 inp ntail gnd sg13_hv_nmos w=400u l=0.5u ng=40
+xmtn ntail nref vss vss sg13_hv_nmos w=90u l=1u ng=9 $ tail, 0.9 mA
+xm1 sp1 inn ntail vss sg13_hv_nmos w=400u l=0.5u ng=40 $ wide for gm at 0.4 mA
+xm2 sp2 inp ntail vss sg13_hv_nmos w=400u l=0.5u ng=40
 
 * NMOS PAIR CURRENT COPY
 * Near 0.8 V the NMOS tail leaves saturation and the pair starves. The copy devices
 * share its tail, and the mirror lowers the fold currents with it, so the class-AB
 * branch and the output pair's idle current hold over the input range.
-xm0a nrep inn ntail gnd sg13_hv_nmos w=50u l=0.5u ng=5 $ 1/8 of xm1
-xm0b nrep inp ntail gnd sg13_hv_nmos w=50u l=0.5u ng=5
+xm0a nrep inn ntail vss sg13_hv_nmos w=50u l=0.5u ng=5 $ 1/8 of xm1
+xm0b nrep inp ntail vss sg13_hv_nmos w=50u l=0.5u ng=5
 xmr nrep nrep avdd avdd sg13_hv_pmos w=40u l=1u ng=4
 
 * PMOS INPUT PAIR
@@ -44,16 +44,16 @@ xm15b sp1 nrep avdd avdd sg13_hv_pmos w=160u l=1u ng=16 $ returns the NMOS pair 
 xm16b sp2 nrep avdd avdd sg13_hv_pmos w=160u l=1u ng=16
 xm17 nleft vcp sp1 avdd sg13_hv_pmos w=120u l=0.5u ng=12 $ wide to keep the fold pole high
 xm18 pgate vcp sp2 avdd sg13_hv_pmos w=120u l=0.5u ng=12
-xm19 sn1 nleft gnd gnd sg13_hv_nmos w=160u l=1u ng=16 $ mirror, PMOS pair fold
-xm20 sn2 nleft gnd gnd sg13_hv_nmos w=160u l=1u ng=16
-xm21 nleft vcn sn1 gnd sg13_hv_nmos w=60u l=0.5u ng=6
-xm22 ngate vcn sn2 gnd sg13_hv_nmos w=60u l=0.5u ng=6
+xm19 sn1 nleft vss vss sg13_hv_nmos w=160u l=1u ng=16 $ mirror, PMOS pair fold
+xm20 sn2 nleft vss vss sg13_hv_nmos w=160u l=1u ng=16
+xm21 nleft vcn sn1 vss sg13_hv_nmos w=60u l=0.5u ng=6
+xm22 ngate vcn sn2 vss sg13_hv_nmos w=60u l=0.5u ng=6
 
 * CLASS-AB CONTROL
 * Both devices run near weak inversion, which keeps the output idle current from
 * following the branch current.
 xm25 ngate vabp pgate avdd sg13_hv_pmos w=80u l=0.5u ng=8 $ 0.1 mA idle
-xm26 pgate vabn ngate gnd sg13_hv_nmos w=40u l=0.5u ng=4 $ 0.1 mA idle
+xm26 pgate vabn ngate vss sg13_hv_nmos w=40u l=0.5u ng=4 $ 0.1 mA idle
 
 * OUTPUT PAIR
 * Ten instances a side, 1500 um in all, which the sampler copies at 1:50. The kit
@@ -68,37 +68,37 @@ xmop7 out pgate avdd avdd sg13_hv_pmos w=150u l=0.5u ng=15
 xmop8 out pgate avdd avdd sg13_hv_pmos w=150u l=0.5u ng=15
 xmop9 out pgate avdd avdd sg13_hv_pmos w=150u l=0.5u ng=15
 xmop10 out pgate avdd avdd sg13_hv_pmos w=150u l=0.5u ng=15
-xmon1 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
-xmon2 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
-xmon3 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
-xmon4 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
-xmon5 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
-xmon6 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
-xmon7 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
-xmon8 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
-xmon9 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
-xmon10 out ngate gnd gnd sg13_hv_nmos w=150u l=0.5u ng=15
+xmon1 out ngate vss vss sg13_hv_nmos w=150u l=0.5u ng=15
+xmon2 out ngate vss vss sg13_hv_nmos w=150u l=0.5u ng=15
+xmon3 out ngate vss vss sg13_hv_nmos w=150u l=0.5u ng=15
+xmon4 out ngate vss vss sg13_hv_nmos w=150u l=0.5u ng=15
+xmon5 out ngate vss vss sg13_hv_nmos w=150u l=0.5u ng=15
+xmon6 out ngate vss vss sg13_hv_nmos w=150u l=0.5u ng=15
+xmon7 out ngate vss vss sg13_hv_nmos w=150u l=0.5u ng=15
+xmon8 out ngate vss vss sg13_hv_nmos w=150u l=0.5u ng=15
+xmon9 out ngate vss vss sg13_hv_nmos w=150u l=0.5u ng=15
+xmon10 out ngate vss vss sg13_hv_nmos w=150u l=0.5u ng=15
 
 * COMPENSATION
 * Most of the Miller capacitance goes to ngate. The NMOS side has twice the gm of the
 * PMOS side, and an even split costs about 3 degrees of margin at ff_cold.
 xccp out cp1 cap_cmim w=20u l=20u $ 0.6 pF
-xrcp cp1 pgate gnd rppd w=2u l=1u
+xrcp cp1 pgate vss rppd w=2u l=1u
 xccn out cn1 cap_cmim w=29u l=29u m=3 $ 3.8 pF
-xrcn cn1 ngate gnd rppd w=2u l=1u
+xrcn cn1 ngate vss rppd w=2u l=1u
 
 * OUTPUT SNUBBER
 * A light PA load leaves the output stage with a high gain near the unity-gain frequency,
 * and 20 pF alone gave about 3 degrees at ff_cold. The series RC loads out with about
 * 20 ohm from 50 MHz up and draws no DC current.
-xzr out zn gnd rppd w=30u l=2u $ 20 ohm
-xzc zn gnd cap_cmim w=30u l=30u m=151 $ 205 pF, the kit's MIM is at most 30 um a side
+xzr out zn vss rppd w=30u l=2u $ 20 ohm
+xzc zn vss cap_cmim w=30u l=30u m=151 $ 205 pF, the kit's MIM is at most 30 um a side
 
 * WIRE LOADS
-xcw1 out gnd cparasitic c=200f
-xcw2 pgate gnd cparasitic c=50f
-xcw3 ngate gnd cparasitic c=50f
-xcw4 sp2 gnd cparasitic c=20f
-xcw5 sn2 gnd cparasitic c=20f
+xcw1 out vss cparasitic c=200f
+xcw2 pgate vss cparasitic c=50f
+xcw3 ngate vss cparasitic c=50f
+xcw4 sp2 vss cparasitic c=20f
+xcw5 sn2 vss cparasitic c=20f
 
 .ends linear_amplifier

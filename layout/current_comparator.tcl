@@ -33,15 +33,15 @@ box 0 0 0 0
 # DEVICES
 # name type finger_width length fingers drain gate source bulk
 set nmosRow {
-    dummy_n1 n 10 2 1 gnd gnd gnd gnd
-    xbn0 n 5 2 1 vbn vbn gnd gnd
-    xhn n 10 2 4 hn vbn gnd gnd
-    dummy_n2 n 10 2 1 gnd gnd gnd gnd
-    xhns n 10 0.5 1 isense pwm hn gnd
-    xin n 3 0.6 1 vx isense gnd gnd
-    xfn n 10 0.5 4 avdd vx isense gnd
-    xb1n n 2 0.45 1 vy vx gnd gnd
-    xb2n n 4 0.45 2 pwm vy gnd gnd
+    dummy_n1 n 10 2 1 vss vss vss vss
+    xbn0 n 5 2 1 vbn vbn vss vss
+    xhn n 10 2 4 hn vbn vss vss
+    dummy_n2 n 10 2 1 vss vss vss vss
+    xhns n 10 0.5 1 isense pwm hn vss
+    xin n 3 0.6 1 vx isense vss vss
+    xfn n 10 0.5 4 avdd vx isense vss
+    xb1n n 2 0.45 1 vy vx vss vss
+    xb2n n 4 0.45 2 pwm vy vss vss
 }
 set pmosRow {
     dummy_p1 p 10 2 1 avdd avdd avdd avdd
@@ -53,13 +53,13 @@ set pmosRow {
     xb1p p 5 0.4 1 vy vx avdd avdd
     xb2p p 10 0.4 2 pwm vy avdd avdd
     xhps p 10 0.5 2 isense pwm hp hp
-    xfp p 10 0.5 6 gnd vx isense isense
+    xfp p 10 0.5 6 vss vx isense isense
 }
 
 # CHANNEL
 # One metal2 track a net between the rows, bottom up. The input sits between
 # the supplies, away from vx, whose coupling to it the inverter multiplies.
-set trackNets {hn vbn gnd isense avdd vx vy pwm hp ib_cmp}
+set trackNets {hn vbn vss isense avdd vx vy pwm hp ib_cmp}
 set channelBottom 12.6
 set trackPitch 0.9
 set trackWidth 0.4
@@ -124,11 +124,11 @@ proc wire {kind geometry slotLeft slotRight width fingers nets} {
     # stub places across the slot, the own bulk at the left of the ring
     # A supply stub goes between the other two, so it shields them from each other.
     set terminals [list $drain $drainY $source $sourceY $gate $gateY]
-    if {$drain in {avdd gnd}} {
+    if {$drain in {avdd vss}} {
         set terminals [list $source $sourceY $drain $drainY $gate $gateY]
     }
     set stubLeft [expr {$slotLeft + 0.4}]
-    if {$bulk ne "avdd" && $bulk ne "gnd"} {
+    if {$bulk ne "avdd" && $bulk ne "vss"} {
         set bulkX [expr {$cx - $halfX + 0.5}]
         set stubLeft [expr {$bulkX + 0.8}]
     }
@@ -183,7 +183,7 @@ proc wire {kind geometry slotLeft slotRight width fingers nets} {
     }
 
     # own bulk from the ring on the channel side
-    if {$bulk ne "avdd" && $bulk ne "gnd"} {
+    if {$bulk ne "avdd" && $bulk ne "vss"} {
         set ring [expr {$cy - $halfY}]
         rect metal1 [expr {$bulkX - 0.2}] [expr {$ring - 0.62}] [expr {$bulkX + 0.2}] [expr {$ring + 0.08}]
         via via1 $bulkX [expr {$ring - 0.39}]
@@ -199,7 +199,7 @@ proc row {devices start} {
     set x $start
     set placed {}
     foreach {name kind width length fingers drain gate source bulk} $devices {
-        set space [expr {$bulk eq "avdd" || $bulk eq "gnd" ? $gap : $wellGap}]
+        set space [expr {$bulk eq "avdd" || $bulk eq "vss" ? $gap : $wellGap}]
         set x [expr {$x + $space / 2.0}]
         set geometry [place $name $kind $width $length $fingers $x]
         set halfX [lindex $geometry 2]
@@ -222,7 +222,7 @@ proc links {placed ringY railY} {
     foreach item $placed {
         lassign $item name bulk slotLeft slotRight geometry
         lassign $geometry cx cy halfX
-        if {$bulk eq "avdd" || $bulk eq "gnd"} {
+        if {$bulk eq "avdd" || $bulk eq "vss"} {
             foreach x [list [expr {$cx - $halfX + 0.4}] [expr {$cx + $halfX - 0.4}]] {
                 rect metal1 [expr {$x - 0.15}] [expr {min($ringY, $railY)}] [expr {$x + 0.15}] [expr {max($ringY, $railY)}]
             }
@@ -242,7 +242,7 @@ links $pmosPlaced $pmosTop [expr {$pmosTop + 0.5}]
 
 # TRACKS
 # Each track runs only between its own stubs, and the ports' tracks on to the labels
-lappend trackX(gnd) 0.8
+lappend trackX(vss) 0.8
 lappend trackX(avdd) 1.8
 foreach net {isense pwm ib_cmp} {
     lappend trackX($net) 0.45
@@ -256,10 +256,10 @@ foreach net $trackNets {
 }
 
 # rail to track links
-rect metal3 0.65 -1.0 0.95 [expr {$trackY(gnd) + 0.2}]
+rect metal3 0.65 -1.0 0.95 [expr {$trackY(vss) + 0.2}]
 via via1 0.8 -0.8
 via via2 0.8 -0.8
-via via2 0.8 $trackY(gnd)
+via via2 0.8 $trackY(vss)
 rect metal3 1.65 [expr {$trackY(avdd) - 0.2}] 1.95 [expr {$pmosTop + 1.0}]
 via via1 1.8 [expr {$pmosTop + 0.8}]
 via via2 1.8 [expr {$pmosTop + 0.8}]
@@ -272,7 +272,7 @@ foreach item $vias {
 
 # PORTS
 set number 1
-foreach net {isense pwm ib_cmp avdd gnd} {
+foreach net {isense pwm ib_cmp avdd vss} {
     set y $trackY($net)
     set x $trackLeft($net)
     box [g [expr {$x + 0.05}]]um [g [expr {$y - 0.15}]]um [g [expr {$x + 0.35}]]um [g [expr {$y + 0.15}]]um

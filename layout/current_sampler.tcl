@@ -131,7 +131,7 @@ proc resistor {name w l upper lower} {
     set ry [expr {$cy + $ring}]
     square metal1 $rx $ry 0.15
     square via1 $rx $ry 0.1
-    riser gnd $rx [expr {$ry - 0.15}]
+    riser vss $rx [expr {$ry - 0.15}]
 }
 
 # MIM capacitor beside the PMOS row, top plate first. Both plates come down to
@@ -211,41 +211,41 @@ mos xrepp pmos 10 0.5 3 dp pgate avdd avdd
 mos xdrp2 pmos 10 0.5 1 avdd avdd avdd avdd
 
 # NMOS ROW
-mos xbn1 nmos 10 2 1 vbn vbn gnd gnd
-mos xbn3 nmos 5 2 1 vcp vbn gnd gnd
-mos xbn2 nmos 1 4 1 vcn vcn gnd gnd
-mos xqnt nmos 10 2 1 qsn vbn gnd gnd
-mos xrnt nmos 10 2 1 rsn vbn gnd gnd
+mos xbn1 nmos 10 2 1 vbn vbn vss vss
+mos xbn3 nmos 5 2 1 vcp vbn vss vss
+mos xbn2 nmos 1 4 1 vcn vcn vss vss
+mos xqnt nmos 10 2 1 qsn vbn vss vss
+mos xrnt nmos 10 2 1 rsn vbn vss vss
 
 # NMOS replica's equaliser, NMOS half
-mos xrnl1 nmos 4 0.5 1 rnl1 rnl1 gnd gnd
-mos xrnl1m nmos 4 0.5 1 gp rnl1 gnd gnd
-mos xrnl2 nmos 4 0.5 1 rnl2 rnl2 gnd gnd
-mos xrnl2m nmos 4 0.5 1 rpl rnl2 gnd gnd
-mos xrn2 nmos 10 1 1 gp out rsn gnd
-mos xrn1 nmos 10 1 1 rpl dn rsn gnd
+mos xrnl1 nmos 4 0.5 1 rnl1 rnl1 vss vss
+mos xrnl1m nmos 4 0.5 1 gp rnl1 vss vss
+mos xrnl2 nmos 4 0.5 1 rnl2 rnl2 vss vss
+mos xrnl2m nmos 4 0.5 1 rpl rnl2 vss vss
+mos xrn2 nmos 10 1 1 gp out rsn vss
+mos xrn1 nmos 10 1 1 rpl dn rsn vss
 
 # NMOS replica between dummies, and its floor
-mos xdrn1 nmos 10 0.5 1 gnd gnd gnd gnd
-mos xrepn nmos 10 0.5 6 dn ngate gnd gnd
-mos xdrn2 nmos 10 0.5 1 gnd gnd gnd gnd
-mos xfloorn nmos 10 2 4 dn vbn gnd gnd
+mos xdrn1 nmos 10 0.5 1 vss vss vss vss
+mos xrepn nmos 10 0.5 6 dn ngate vss vss
+mos xdrn2 nmos 10 0.5 1 vss vss vss vss
+mos xfloorn nmos 10 2 4 dn vbn vss vss
 
 # fold mirror, common centroid between dummies, and its drain holds
-mos xdmn1 nmos 10 1.2 1 gnd gnd gnd gnd
-mos xmn1a nmos 10 1.2 6 an1 gn gnd gnd
-mos xmn2a nmos 10 1.2 6 an2 gn gnd gnd
-mos xmn2b nmos 10 1.2 6 an2 gn gnd gnd
-mos xmn1b nmos 10 1.2 6 an1 gn gnd gnd
-mos xdmn2 nmos 10 1.2 1 gnd gnd gnd gnd
-mos xcn2 nmos 10 0.5 4 isense vcn an2 gnd
-mos xcn1 nmos 10 0.5 4 dp vcn an1 gnd
+mos xdmn1 nmos 10 1.2 1 vss vss vss vss
+mos xmn1a nmos 10 1.2 6 an1 gn vss vss
+mos xmn2a nmos 10 1.2 6 an2 gn vss vss
+mos xmn2b nmos 10 1.2 6 an2 gn vss vss
+mos xmn1b nmos 10 1.2 6 an1 gn vss vss
+mos xdmn2 nmos 10 1.2 1 vss vss vss vss
+mos xcn2 nmos 10 0.5 4 isense vcn an2 vss
+mos xcn1 nmos 10 0.5 4 dp vcn an1 vss
 
 # PMOS replica's equaliser, NMOS half
-mos xqnl1 nmos 4 0.5 1 qnl1 qnl1 gnd gnd
-mos xqnl2 nmos 4 0.5 1 gn qnl1 gnd gnd
-mos xqn2 nmos 10 1 1 qpl2 out qsn gnd
-mos xqn1 nmos 10 1 1 qpl1 dp qsn gnd
+mos xqnl1 nmos 4 0.5 1 qnl1 qnl1 vss vss
+mos xqnl2 nmos 4 0.5 1 gn qnl1 vss vss
+mos xqn2 nmos 10 1 1 qpl2 out qsn vss
+mos xqn1 nmos 10 1 1 qpl1 dp qsn vss
 
 # nulling resistors at the right edge
 resistor xrzp 1 1 zp dn
@@ -261,14 +261,14 @@ foreach net [array names pins] {
 }
 set ordered [concat \
     [lsearch -all -inline -index 0 $spans avdd] \
-    [lsearch -all -inline -index 0 $spans gnd] \
-    [lsort -real -index 1 [lsearch -all -inline -not -regexp -index 0 $spans {^(avdd|gnd)$}]]]
+    [lsearch -all -inline -index 0 $spans vss] \
+    [lsort -real -index 1 [lsearch -all -inline -not -regexp -index 0 $spans {^(avdd|vss)$}]]]
 
 set top $channel_top
 set tracks {}
 foreach span $ordered {
     lassign $span net xmin xmax
-    set width [expr {$net in {avdd gnd} ? 1.0 : 0.3}]
+    set width [expr {$net in {avdd vss} ? 1.0 : 0.3}]
     set placed 0
     for {set index 0} {$index < [llength $tracks]} {incr index} {
         lassign [lindex $tracks $index] y end trackwidth
@@ -308,7 +308,7 @@ foreach net [array names pins] {
 
 # PORTS
 set order 1
-foreach port {pgate ngate out isense ib_smp avdd gnd} {
+foreach port {pgate ngate out isense ib_smp avdd vss} {
     set x [lindex $pins($port) 0 0]
     square metal3 $x $row($port) 0.15
     label $port c metal3

@@ -3,12 +3,12 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module babtrack(env, out, sw, avdd, pvdd, gnd, ripple, fsw);
-    inout env, out, sw, avdd, pvdd, gnd, ripple, fsw;
-    electrical env, out, sw, avdd, pvdd, gnd, ripple, fsw;
+module babtrack(env, out, sw, avdd, pvdd, vss, ripple, fsw);
+    inout env, out, sw, avdd, pvdd, vss, ripple, fsw;
+    electrical env, out, sw, avdd, pvdd, vss, ripple, fsw;
     electrical follow, slope, iamp;
 
-    branch (sw, gnd) switcher;
+    branch (sw, vss) switcher;
 
     // LINEAR AMPLIFIER
     parameter real f0 = 140e6 from (0:inf);          // closed-loop pole pair, Hz
@@ -94,8 +94,8 @@ module babtrack(env, out, sw, avdd, pvdd, gnd, ripple, fsw);
     endfunction
 
     analog begin
-        vdd = V(pvdd, gnd);
-        vout = V(out, gnd);
+        vdd = V(pvdd, vss);
+        vout = V(out, vss);
 
         // BLOCK FIGURES AT THE OUTPUT LEVEL
         level = clamp(vout, 0.8, 2.4);
@@ -106,17 +106,17 @@ module babtrack(env, out, sw, avdd, pvdd, gnd, ripple, fsw);
 
         // STATIC TRANSFER AND POLE PAIR
         // follow'' = w0^2 (vstatic - follow) - (w0 / q) follow', with slope = follow' / w0
-        x = V(env, gnd) - vmid;
-        vstatic = V(env, gnd) + c0 + x * (c1 + x * (c2 + x * c3));
-        I(follow, gnd) <+ ddt(V(follow, gnd)) / (`M_TWO_PI * f0) - V(slope, gnd);
-        I(slope, gnd) <+ ddt(V(slope, gnd)) / (`M_TWO_PI * f0);
-        I(slope, gnd) <+ V(follow, gnd) + V(slope, gnd) / q - vstatic;
+        x = V(env, vss) - vmid;
+        vstatic = V(env, vss) + c0 + x * (c1 + x * (c2 + x * c3));
+        I(follow, vss) <+ ddt(V(follow, vss)) / (`M_TWO_PI * f0) - V(slope, vss);
+        I(slope, vss) <+ ddt(V(slope, vss)) / (`M_TWO_PI * f0);
+        I(slope, vss) <+ V(follow, vss) + V(slope, vss) / q - vstatic;
 
         // OUTPUT IMPEDANCE
         // V(iamp) is the amplifier's current in amperes: leq di/dt = follow - out - rout i
-        I(iamp, gnd) <+ leq * ddt(V(iamp, gnd));
-        I(iamp, gnd) <+ V(out, follow) + rout * V(iamp, gnd);
-        ilin = V(iamp, gnd);
+        I(iamp, vss) <+ leq * ddt(V(iamp, vss));
+        I(iamp, vss) <+ V(out, follow) + rout * V(iamp, vss);
+        ilin = V(iamp, vss);
         iout = clamp(ilin, -isink, isource);
 
         // COIL CURRENT AND SLOPES
@@ -151,16 +151,16 @@ module babtrack(env, out, sw, avdd, pvdd, gnd, ripple, fsw);
         isrc = half;
         isnk = half - iout;
         I(avdd, out) <+ isrc;
-        I(out, gnd) <+ isnk;
-        I(avdd, gnd) <+ iq;
+        I(out, vss) <+ isnk;
+        I(avdd, vss) <+ iq;
 
         // SWITCHER SUPPLY
         // Conduction of the coil's triangle, the gate charge and the square wave
         // across the coil's parallel resistance come from pvdd.
-        I(pvdd, gnd) <+ dswitch * icoil;
-        I(pvdd, gnd) <+ (duty * rp + (1 - duty) * rn) * dcurrent * dcurrent / 12 / max(vdd, 0.1);
-        I(pvdd, gnd) <+ qgate * frequency;
-        I(pvdd, gnd) <+ duty * (1 - duty) * vdd / rpar;
+        I(pvdd, vss) <+ dswitch * icoil;
+        I(pvdd, vss) <+ (duty * rp + (1 - duty) * rn) * dcurrent * dcurrent / 12 / max(vdd, 0.1);
+        I(pvdd, vss) <+ qgate * frequency;
+        I(pvdd, vss) <+ duty * (1 - duty) * vdd / rpar;
 
         // RIPPLE ESTIMATE
         // Square part from leq and the coil slopes, edge spike from the step of the
@@ -169,7 +169,7 @@ module babtrack(env, out, sw, avdd, pvdd, gnd, ripple, fsw);
         square = vdd * leq / lcoil * sqrt(duty * (1 - duty));
         spike = leq_edge * vdd / rpar / tedge * sqrt(2 * tedge * frequency);
         triangle = rout * dcurrent / sqrt(12);
-        V(ripple, gnd) <+ sqrt(square * square + spike * spike + triangle * triangle);
-        V(fsw, gnd) <+ frequency * 1e-6;
+        V(ripple, vss) <+ sqrt(square * square + spike * spike + triangle * triangle);
+        V(fsw, vss) <+ frequency * 1e-6;
     end
 endmodule

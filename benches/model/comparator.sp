@@ -7,7 +7,7 @@ vavdd avdd 0 pwl(0 0 1u {vdd})
 * BIAS CELL
 * The other two outputs feed diodes of the size that takes them in the
 * amplifier and the sampler.
-xbias ib_amp ib_smp ib_cmp avdd 0 bias_cell
+xbias avdd en_b ib_amp ib_smp ib_cmp avdd 0 bias_cell
 xload_amp ib_amp ib_amp avdd avdd sg13_hv_pmos w=8u l=1u ng=1
 xload_smp ib_smp ib_smp avdd avdd sg13_hv_pmos w=40u l=2u ng=4
 xwire_bias1 ib_amp 0 cparasitic c=30f
@@ -23,7 +23,7 @@ rsample isense 0 4.6meg
 csample isense 0 120f
 
 * COMPARATOR
-xdut isense pwm ib_cmp avdd 0 current_comparator
+xdut isense pwm ib_cmp avdd en_b avdd 0 current_comparator
 
 * SWITCHING STAGE INPUTS
 xpsn1 p_start pwm 0 0 sg13_hv_nmos w=16u l=0.45u ng=2

@@ -12,11 +12,12 @@ set num_threads=1
 * SUPPLIES
 vavdd avdd 0 {vdd}
 vpvdd pvdd 0 {vdd}
+ven en 0 {vdd}
 
 * MODULATOR
 venv_src envsrc 0 dc {venv}
 renv envsrc env 50
-xdut env out sw avdd pvdd 0 babtrack
+xdut env en out sw avdd pvdd 0 0 babtrack
 
 * OUTPUT CURRENT
 * vmeter carries the amplifier's output current less the wire capacitance at out.

@@ -9,12 +9,14 @@ set num_threads=1
 * latch has no unique operating point, so both rails ramp from zero with uic.
 vavdd avdd 0 pwl(0 0 1u {vdd})
 vpvdd pvdd 0 pwl(0 0 1u {vdd})
+ven en_src 0 pwl(0 0 1u {vdd})
+ren en_src en 1k
 
 * MODULATOR
 * No load and no inductor
 venv_src envsrc 0 dc {venv}
 renv envsrc env 50
-xdut env out sw avdd pvdd 0 babtrack
+xdut env en out sw avdd pvdd 0 0 babtrack
 
 .save i(vavdd)
 .tran 1n 2u 0 20n uic
