@@ -158,13 +158,13 @@ test:
 	$(TCLSH) tests/all.tcl
 
 # SIMULATION
-bench:
+bench: layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-papr:
+papr: layout
 	signoff sim $(CONFIG) papr --corner tt
 
-signoff:
+signoff: build layout model
 	signoff run $(CONFIG)
 
 # SAMPLER MISMATCH

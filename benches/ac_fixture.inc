@@ -16,7 +16,7 @@ vreplica replica 0 {venv}
 xload out pa_load resistance={rload}
 xinductor sw out board_inductor
 isw 0 sw dc {venv/rload - iout}
-csw sw 0 1u
+csw sw 0 1 $ resonates with the coil near 107 Hz, below the 1 kHz start of every sweep
 
 * AMPLIFIER DC CURRENT
 .control
