@@ -26,7 +26,7 @@ xfpen fp_drain en vss vss sg13_hv_nmos w=20u l=0.45u ng=2 $ opens xfp in standby
 * isense is held at avdd, so vx is low and pwm low, and the sinking follower, which
 * would conduct from the clamp to vss, is opened at its drain.
 xsbi isense en avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
-xsbv vbn en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ hysteresis sinks off
+xsbv vbn en_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ hysteresis sinks off, 2 um the narrowest finger the layout straps take
 
 * OUTPUT BUFFER
 xb1n vy vx vss vss sg13_hv_nmos w=2u l=0.45u ng=1

@@ -42,6 +42,8 @@ set nmosRow {
     xfn n 10 0.5 4 avdd vx isense vss
     xb1n n 2 0.45 1 vy vx vss vss
     xb2n n 4 0.45 2 pwm vy vss vss
+    xfpen n 10 0.45 2 fp_drain en vss vss
+    xsbv n 2 0.45 1 vbn en_b vss vss
 }
 set pmosRow {
     dummy_p1 p 10 2 1 avdd avdd avdd avdd
@@ -53,13 +55,16 @@ set pmosRow {
     xb1p p 5 0.4 1 vy vx avdd avdd
     xb2p p 10 0.4 2 pwm vy avdd avdd
     xhps p 10 0.5 2 isense pwm hp hp
-    xfp p 10 0.5 6 vss vx isense isense
+    xfp p 10 0.5 6 fp_drain vx isense isense
+    xsbi p 2 0.4 1 isense en avdd avdd
 }
 
 # CHANNEL
 # One metal2 track a net between the rows, bottom up. The input sits between
-# the supplies, away from vx, whose coupling to it the inverter multiplies.
-set trackNets {hn vbn vss isense avdd vx vy pwm hp ib_cmp}
+# the supplies, away from vx, whose coupling to it the inverter multiplies. The
+# standby nets take the bottom tracks, which only the devices at the right end of
+# the PMOS row reach from above, past the end of the NMOS row.
+set trackNets {en_b en fp_drain hn vbn vss isense avdd vx vy pwm hp ib_cmp}
 set channelBottom 12.6
 set trackPitch 0.9
 set trackWidth 0.4
@@ -244,7 +249,7 @@ links $pmosPlaced $pmosTop [expr {$pmosTop + 0.5}]
 # Each track runs only between its own stubs, and the ports' tracks on to the labels
 lappend trackX(vss) 0.8
 lappend trackX(avdd) 1.8
-foreach net {isense pwm ib_cmp} {
+foreach net {isense pwm ib_cmp en en_b} {
     lappend trackX($net) 0.45
 }
 foreach net $trackNets {
@@ -272,7 +277,7 @@ foreach item $vias {
 
 # PORTS
 set number 1
-foreach net {isense pwm ib_cmp avdd vss} {
+foreach net {isense pwm ib_cmp en en_b avdd vss} {
     set y $trackY($net)
     set x $trackLeft($net)
     box [g [expr {$x + 0.05}]]um [g [expr {$y - 0.15}]]um [g [expr {$x + 0.35}]]um [g [expr {$y + 0.15}]]um
