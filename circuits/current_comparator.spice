@@ -20,12 +20,12 @@ xin vx isense vss vss sg13_hv_nmos w=3u l=0.6u ng=1 $ trip point near 1.45 V
 xip vx isense avdd avdd sg13_hv_pmos w=4.5u l=0.5u ng=1
 xfn avdd vx isense vss sg13_hv_nmos w=40u l=0.5u ng=4 $ sources up to 0.8 mA
 xfp fp_drain vx isense isense sg13_hv_pmos w=60u l=0.5u ng=6 $ sinks up to 0.8 mA
-xfpen fp_drain en vss vss sg13_hv_nmos w=20u l=0.45u ng=2 $ opens xfp in standby
+xfpen fp_drain en vss vss sg13_hv_nmos w=20u l=0.45u ng=2 $ opens xfp in standby, under 0.1 V across it in operation
 
 * STANDBY
 * isense is held at avdd, so vx is low and pwm low, and the sinking follower, which
 * would conduct from the clamp to vss, is opened at its drain.
-xsbi isense en avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
+xsbi isense en avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1 $ small, its drain on isense costs 2 ps of delay
 xsbv vbn en_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ hysteresis sinks off, 2 um the narrowest finger the layout straps take
 
 * OUTPUT BUFFER
