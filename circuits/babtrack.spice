@@ -5,6 +5,9 @@ xcmp isense pwm ib_cmp en en_b avdd vss current_comparator
 xsws pwm sw pvdd pvss switching_stage
 xbias en en_b ib_amp ib_smp ib_cmp avdd vss bias_cell
 
+* DECOUPLING
+xdecap vss avdd vss vss sg13_hv_nmos w=10u l=10u ng=1 m=230 $ 100 pF, 23000 um2 of gate
+
 * WIRE LOADS
 xwire_out out vss cparasitic c=300f $ output bus across amplifier and sampler
 xwire_pgate pgate vss cparasitic c=80f

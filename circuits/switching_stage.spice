@@ -54,6 +54,13 @@ xpcl pgate n_fast pvdd pvdd sg13_hv_pmos w=200u l=0.4u ng=20 $ pgate clamp
 xpsw sw pgate pvdd pvdd sg13_hv_pmos w=8000u l=0.4u ng=800 $ 0.92 ohm at ss_hot
 xnsw sw ngate pvss pvss sg13_hv_nmos w=2400u l=0.45u ng=240 $ 0.81 ohm at ss_hot
 
+* DECOUPLING
+* Beside the switches, so that the coil current's commutation and the gate charge close
+* on chip. Behind two bond wires a pin, pvss bounced 237 mV pp at tt with no capacitor,
+* 118 mV with 300 pF and 59 mV with 1 nF. Copies with m, because one device of many
+* fingers carries about 35 ohm of gate resistance in the kit's model.
+xdecap pvss pvdd pvss pvss sg13_hv_nmos w=10u l=10u ng=1 m=680 $ 300 pF, 68000 um2 of gate
+
 * WIRE LOADS
 xcwp pgate pvss cparasitic c=200f
 xcwn ngate pvss cparasitic c=100f
