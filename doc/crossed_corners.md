@@ -132,3 +132,15 @@ The sampler's ratio error at ff_cold_wcs, listed after the first run at
 NMOS half mended it. Its step overshoot is measured against the output pair's
 current since commit dd0c175 and stays listed with the locked corners' rows.
 The ss_hot_bcs crossing comes within 0.45 MHz of the 5 MHz floor at 2.4 V.
+
+## The .ac fixture mended
+
+The fixture's capacitor on sw is now 1 F, so its resonance with the coil lies
+near 107 Hz, below the 1 kHz start of every sweep. The linear_ac bench of
+`make crossed`, run alone at ff_hot_low on commit 96976eb (`signoff sim
+corners/crossed.toml linear_ac --corner ff_hot_low`, schematic amplifier), gave
+a bandwidth of 164.0 MHz, an output impedance of 1.22 ohm at 10 MHz and 7.9 uA
+of amplifier current, so crossed_ff_hot_low_bandwidth left signoff/pending.
+The 10 kHz reference of the bandwidth measure no longer sits on the resonance's
+skirt, so the bandwidth at tt reads 155.4 MHz against 145 MHz before (same
+bench, schematic amplifier). The whole `make crossed` was not run again.
