@@ -273,3 +273,124 @@ answered with it (doc/model.md).
        shorted on all terminals.
      - Now: the lvs checks of signoff/current_sampler.toml and
        signoff/current_comparator.toml.
+
+Review of the built specification
+=================================
+
+The built design was run in a clean clone (every locked row met at the four
+corners with the drawn sampler and comparator), its netlists and ripple
+waveforms were read, and the plan beyond the specification (standby, split
+grounds, the rest of the core drawn) was reviewed with them. The ground bounce
+figures of W10 come from a bench with bond wires run on the schematic with the
+ground renamed, before any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - In standby, pgate at avdd and ngate at ground put the whole supply
+       across the class-AB control pair, whose gates hang on diode stacks
+       with no feed. They drift on sub-threshold current, about 0.5 mA at
+       2 us and still 15 to 20 uA at 100 us, so the standby current never
+       settles inside a bench.
+     - serious
+     - vabp is clamped to avdd and vabn to vss in standby as well as the
+       output gates. The standby current is read twice, 1 us apart, and the
+       two readings must agree within 5 %.
+     - Now: rows standby_current and standby_drift at every corner. The
+       planted fault standby_class_ab_unclamped leaves the class-AB clamps
+       out and must fail standby_current.
+   * - W2
+     - The comparator could not hold pwm low on en_b alone. Its followers
+       keep isense near the 1.45 V trip point, where the input inverter
+       draws about 0.2 mA, and with isense at avdd the sinking follower
+       conducts from the clamp to ground.
+     - serious
+     - A PMOS on en clamps isense to avdd, an NMOS on en opens the sinking
+       follower's drain, and an NMOS on en_b holds the hysteresis sinks off.
+       The series NMOS is sized so that less than 0.1 V falls across it.
+     - Now: standby_current; comparator_delay_tt and comparator_delay on the
+       extracted comparator, which carries the new devices.
+   * - W3
+     - A CPU budget of 150 core-minutes did not close: the whole-circuit
+       transients alone cost about 130 core-minutes, and the sampler's
+       mismatch runs, extraction and DRC about as much again, while running
+       one job a core saves wall time only.
+     - serious
+     - The CPU time of every bench and fault is recorded in a table and the
+       budget is kept from it. Whole-circuit and sampler runs start near
+       their operating point, the model bench runs the transistors' sine at
+       tt only, and the standby current comes from a run that never switches.
+       Bar 200 core-minutes, aim 150.
+     - Now: .ci/run prints its wall and CPU time; doc/cpu_time.md.
+   * - W4
+     - Capacitance-only extraction shows no wire resistance, and the
+       replicas share their source nets with the output pair. At 30 mA each
+       mV of source offset moves the ratio by about 0.6 %, so 0.1 ohm between
+       the pair's and the replicas' sources would take the ratio error from
+       3.3 % to about 5.2 % with CI green.
+     - serious
+     - Kelvin taps from the output pair's source straps for the replicas'
+       sources, within 0.5 mV at 30 mA. The switching stage has a ground pin
+       of its own (pvss).
+     - Later: an rc extraction of the assembled amplifier and sampler, once
+       the top level is drawn, and hand figures in the layout notes.
+   * - W5
+     - Figures read devices by name inside blocks still to be drawn (the bias
+       guard, the switch currents, the output pair in the step bench). The
+       sign-off renumbers extracted devices, so drawing a block would void
+       every run that reads one.
+     - serious
+     - Each such figure moves to a labelled net or a supply or board current
+       before its block is drawn, checked against its old value.
+     - Later: with the drawing of the amplifier, switching stage and bias
+       cell.
+   * - W6
+     - Sleeping from 2.4 V into a light load, the grounded switch leaves the
+       coil against the load's 20 pF and the snubber's 205 pF. out rings to
+       about -1.6 V with 20 pF alone, where the output NMOS conducts in
+       reverse.
+     - serious
+     - An NMOS of about 25 ohm from out to vss while en is low overdamps the
+       tank.
+     - Now: rows sleep_undershoot (at least -0.3 V) and wake_overshoot at
+       every corner, with 25 ohm and with 20 pF alone.
+   * - W7
+     - ngspice takes a node named gnd as its global ground inside every
+       subcircuit, so the IP's ground port was node 0 whatever a bench
+       connected to it, and a split ground would have been shorted silently.
+     - serious
+     - The ground ports are vss in every block and the top level, and pvss
+       for the switching stage, in the schematics and the layout labels.
+     - Now: ripple_bond_wires, whose bench shows vss and pvss move.
+   * - W8
+     - The sign-off took 2459 s on one machine and 1934 s on another, over
+       the 30-minute aim, and the longest run ended last with the other cores
+       idle.
+     - moderate
+     - One run a core, with the longest runs first, and the CPU table of W3.
+     - Now: .ci/run's printed wall and CPU time.
+   * - W9
+     - The .ac fixture's 1 uF on sw resonated with the coil near 107 kHz, and
+       the ff_hot_low crossing read a bandwidth of 0.104 MHz.
+     - moderate
+     - 1 F on sw, which puts the resonance near 107 Hz, below every sweep.
+     - Now: linear_ac at every corner; the ff_hot_low crossing read
+       164 MHz (doc/crossed_corners.md).
+   * - W10
+     - With one ground pin behind bond wires, the ground bounced 122 mV at tt
+       and 164 mV at ff_cold at the switching edges, and the output ripple at
+       1.6 V rose to 73 and 81 mV, past the 60 mV row.
+     - serious
+     - The switches' current returns through pvss alone. 300 pF of MOS
+       decoupling from pvdd to pvss sits beside the switches and 100 pF from
+       avdd to vss.
+     - Now: project row ripple_bond_wires (at most 60 mV at 1.6 V, tt and
+       ff_cold) on a bench with two bond wires on every supply and ground
+       pin; the bounce of vss and pvss is recorded in doc/grounds.md.
