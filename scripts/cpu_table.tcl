@@ -21,9 +21,16 @@ proc cputable::parse_time {text} {
     error "cputable: no cputime line"
 }
 
-# Run folders that a bench left: spec/BENCH/CASE/run.log, one a simulation
+# Run folders that a bench left, one a simulation: spec/BENCH/CASE with the log of a
+# deck (run.log) or of a command bench (command.log)
 proc cputable::count_runs {folder} {
-    llength [glob -nocomplain -directory $folder -- spec/*/*/run.log]
+    set count 0
+    foreach case [glob -nocomplain -directory $folder -type d -- spec/*/*] {
+        if {[file exists [file join $case run.log]] || [file exists [file join $case command.log]]} {
+            incr count
+        }
+    }
+    return $count
 }
 
 proc cputable::row {item times runs} {
