@@ -1,7 +1,7 @@
 * OFF-CHIP INDUCTOR
-* Rs 0.2 ohm, Rp for Q = 8 at 10 MHz
-.subckt board_inductor sw out
-lmain sw mid 2.2u
+* Rs 0.2 ohm, Rp for Q = 8 at 10 MHz, current at the start of a uic run
+.subckt board_inductor sw out current=0
+lmain sw mid 2.2u ic={current}
 rseries mid out 0.2
 rparallel sw out 1119
 .ends board_inductor

@@ -1,14 +1,14 @@
 * SWITCHING FIGURES
-* Three whole switching periods from the first rising edge after 1.5 us, so averages
-* carry no partial ripple. The circuit repeats itself from there on: windows of three
-* periods from 1.5 us and of five from 2 or 2.5 us gave the same figures to three
-* digits or better at tt, ss_hot and ff_cold. The ripple run ends at 2.35 us, which
-* holds four periods down to 4.8 MHz, below the 5 MHz row.
+* Three whole switching periods from the first rising edge after 0.5 us, so averages
+* carry no partial ripple. The loop repeats itself from there on, and these windows
+* gave the figures of windows from 1.5 us in runs from zero (doc/bench_start.md). The
+* ripple run ends at 1.35 us, which holds four periods down to 4.8 MHz, below the
+* 5 MHz row.
 .control
 let half = v(avdd)[length(v(avdd)) - 1] / 2
 let periods = 3
-meas tran first_edge when v(sw)=$&half rise=1 from=1.5u
-meas tran last_edge when v(sw)=$&half rise=4 from=1.5u
+meas tran first_edge when v(sw)=$&half rise=1 from=0.5u
+meas tran last_edge when v(sw)=$&half rise=4 from=0.5u
 let fsw_mhz = periods / (last_edge - first_edge) / 1e6
 meas tran ripple_v pp v(out) from=first_edge to=last_edge
 let ripple_mvpp = ripple_v * 1000

@@ -1,5 +1,5 @@
 babtrack ripple and current split at a steady envelope
-.param venv=1.6
+.param venv=1.6 vstart={venv}
 .include whole_circuit.inc
 .include board.sp
 .include ../circuits/babtrack.spice
@@ -9,7 +9,7 @@ venv_src envsrc 0 dc {venv}
 
 .save v(out) v(envsrc) v(sw) v(avdd) v(xdut.pwm) i(vload) i(vcoil) @n.xdut.xbias.xoa.nsg13_hv_nmos[ids]
 .save @n.xdut.xsws.xpsw.nsg13_hv_pmos[ids] @n.xdut.xsws.xnsw.nsg13_hv_nmos[ids]
-.tran 0.2n 2.35u 0 0.5n uic
+.tran 0.2n 1.35u 0 0.5n uic
 
 .control
 run

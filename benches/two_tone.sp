@@ -1,4 +1,5 @@
 babtrack two-tone envelope at 0.9 and 1.1 MHz
+.param vstart=1.6
 .include whole_circuit.inc
 .include board.sp
 .include ../circuits/babtrack.spice

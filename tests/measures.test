@@ -102,7 +102,7 @@ test measures-guards-1 {bias probe reads the output device's own current} -body 
     near [dict get $values ibias_ua] [dict get $values meter_ua] 0.01
 } -result ok
 
-test measures-guards-2 {30 mV between out and the envelope at 1.5 us} -body {
+test measures-guards-2 {30 mV between out and the envelope at 0.5 us} -body {
     near [dict get [runKitDeck guards_known.sp] settle_mv] 30 0.01
 } -result ok
 

@@ -10,13 +10,14 @@ xbias drain bias_stand_in
 vsupply supply 0 2.0
 vmeter supply drain 0
 xdut drain modulator_stand_in
+* out is 30 mV above the envelope from 0.4 to 0.6 us and 100 mV below it elsewhere
 venv_src envsrc 0 1.6
-vout out 0 pwl(0 1.5 1u 1.5 1.2u 1.63 2u 1.63)
+vout out 0 pwl(0 1.5 0.4u 1.5 0.401u 1.63 0.6u 1.63 0.601u 1.5 2u 1.5)
 .save v(out) v(envsrc) i(vmeter) @n.xdut.xbias.xoa.nsg13_hv_nmos[ids]
 .tran 10n 2u
 .control
 run
-meas tran meter_a find i(vmeter) at=1.5u
+meas tran meter_a find i(vmeter) at=0.5u
 let meter_ua = meter_a * 1e6
 print meter_ua
 .endc
