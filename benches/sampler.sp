@@ -4,7 +4,7 @@ babtrack sampler ratio error at a steady output
 .include sampler_fixture.inc
 
 .save v(out) v(pwm) v(isense_cmp) i(vamp) i(vsense) i(vavdd)
-.tran 1n 2u 0 5n uic
+.tran 1n 0.9u 0 5n uic
 
 .control
 run

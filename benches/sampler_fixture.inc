@@ -1,9 +1,11 @@
 * SUPPLY AND BIAS
-* Supply, bias and load rise together from zero, so the run needs no operating point.
-vavdd avdd 0 pwl(0 0 1u {vdd})
-iamp ib_amp 0 pwl(0 0 1u 20u)
-ismp ib_smp 0 pwl(0 0 1u 20u)
-icmp ib_cmp 0 pwl(0 0 1u 20u)
+* Supply and bias rise in 20 ns with out and the load already at the envelope, so the
+* run needs no operating point. Both currents are still to seven digits from 0.3 us
+* (ss_cold, 30 mA either way).
+vavdd avdd 0 pwl(0 0 20n {vdd})
+iamp ib_amp 0 pwl(0 0 20n 20u)
+ismp ib_smp 0 pwl(0 0 20n 20u)
+icmp ib_cmp 0 pwl(0 0 20n 20u)
 
 * ENVELOPE SOURCE
 venv_src envsrc 0 dc {venv}
@@ -22,4 +24,9 @@ cpwm pwm 0 100f
 * amplifier supplies exactly iout. Without the 25 ohm the amplifier rings near
 * 250 MHz, and at +30 mA it oscillates.
 xload out pa_load
-icoil 0 out pwl(0 0 1u {venv/25 - iout})
+icoil 0 out dc {venv/25 - iout}
+
+* START
+* The snubber's capacitor (xamp.zn) starts charged as well, else it pulls out down
+* through its 20 ohm.
+.ic v(out)={venv} v(amp_out)={venv} v(env)={venv} v(xamp.zn)={venv}

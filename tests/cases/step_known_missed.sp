@@ -1,10 +1,10 @@
 step measures on currents with a known answer
 * isense steps by only -10 uA, which the measure takes as a missed step
-isense sense 0 pwl(0 0.6m 1.5u 0.6m 1.505u 0.61m)
+isense sense 0 pwl(0 0.6m 0.4u 0.6m 0.405u 0.61m)
 vsense sense 0 0
-iamp 0 amp pwl(0 30m 1.5u 30m 1.501u 32m)
+iamp 0 amp pwl(0 30m 0.4u 30m 0.401u 32m)
 vamp amp 0 0
-.tran 0.1n 1.7u 0 0.1n
+.tran 0.1n 0.6u 0 0.1n
 .control
 run
 * one ideal source stands for the amplifier, so the output pair carries i(vamp)

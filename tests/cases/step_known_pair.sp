@@ -2,13 +2,13 @@ step measures against the output pair's current, not the amplifier pin's
 * isense steps by -40 uA with 30% overshoot, the output pair's current steps by 2 mA
 * with 10% overshoot, and the amplifier pin's current steps cleanly, so the sampler's
 * own share is 20%
-isense sense 0 pwl(0 0.6m 1.5u 0.6m 1.505u 0.652m 1.510u 0.640m)
+isense sense 0 pwl(0 0.6m 0.4u 0.6m 0.405u 0.652m 0.410u 0.640m)
 vsense sense 0 0
-iamp 0 amp pwl(0 30m 1.5u 30m 1.501u 32m)
+iamp 0 amp pwl(0 30m 0.4u 30m 0.401u 32m)
 vamp amp 0 0
-ipr 0 pr pwl(0 30m 1.5u 30m 1.505u 32.2m 1.510u 32m)
+ipr 0 pr pwl(0 30m 0.4u 30m 0.405u 32.2m 0.410u 32m)
 rpr pr 0 1
-.tran 0.1n 1.7u 0 0.1n
+.tran 0.1n 0.6u 0 0.1n
 .control
 run
 let ipair = v(pr)
