@@ -203,6 +203,41 @@ crossed:
 	done; wait
 	cat $(CROSSED:%=build/crossed/%.txt) | tee build/crossed/summary.txt
 
+# MODEL AGAINST TRANSISTORS
+# The model bench at every corner with the transistors' sine, which CI runs at tt
+# only, outside CI. build/model_corners/summary.md holds each corner's errors, the
+# ripple estimate's ratio and the model rows. MODEL_FLAGS passes more options to
+# signoff sim, such as --schematic.
+MODEL_RUN   := build/model_corners
+MODEL_JOBS  ?= 2
+MODEL_FLAGS ?=
+
+.PHONY: model-corners
+
+model-corners: model layout
+	rm -rf $(MODEL_RUN)
+	mkdir -p $(MODEL_RUN)
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ss_hot,ff_cold -D model_transistors=all \
+	    -j $(MODEL_JOBS) $(MODEL_FLAGS) --out $(MODEL_RUN)/sim > $(MODEL_RUN)/sim.log 2>&1 \
+	    || echo "model-corners: a model row missed or a corner did not run (see $(MODEL_RUN)/sim.log)"
+	{ echo "Commit $(COMMIT)"; echo; \
+	  echo "| Corner | Model error (%) | Transistor error (%) | Agreement (%) | Ripple ratio |"; \
+	  echo "|---|---|---|---|---|"; \
+	  for corner in $(CORNERS); do \
+	      log=$(MODEL_RUN)/sim/spec/model/$$corner/command.log; \
+	      test -s $$log || { echo "model-corners: no figures at $$corner" >&2; exit 1; }; \
+	      printf '| %s |' $$corner; \
+	      for name in error_pct transistor_error_pct agreement_pct ripple_rms_ratio; do \
+	          value=$$(sed -n "s/^$$name = //p" $$log); \
+	          test -n "$$value" || { echo "model-corners: no $$name at $$corner" >&2; exit 1; }; \
+	          printf ' %s |' $$value; \
+	      done; \
+	      echo; \
+	  done; \
+	  echo; grep '^row model_' $(MODEL_RUN)/sim.log; \
+	} > $(MODEL_RUN)/summary.md
+	cat $(MODEL_RUN)/summary.md
+
 # TWO-TONE SPECTRUM
 # The two-tone envelope once at tt on the transistors, outside CI, and the DFT of
 # its record from 2.5 to 12.5 us (9 and 11 periods of the tones). The envelope

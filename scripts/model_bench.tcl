@@ -1,5 +1,7 @@
 # Model bench: block runs give the model's parameters, then model and transistors
 # run on the 2 MHz sine, and the model alone on a two-tone envelope.
+# Usage: tclsh model_bench.tcl [CORNERS], the corners (commas between them, or all)
+# where the transistors run too, tt if none are given.
 
 set scriptDir [file dirname [file normalize [info script]]]
 source [file join $scriptDir waveform.tcl]
@@ -9,8 +11,8 @@ source [file join $scriptDir model_params.tcl]
 
 namespace eval model {
     variable swing 1.6
-    variable start 2.0e-6
-    variable stop 2.5e-6
+    variable start 1.0e-6
+    variable stop 1.5e-6
     variable step 0.1e-9
 
     # Card parameter, extracted parameter
@@ -162,14 +164,20 @@ proc model::maximum {values} {
     tcl::mathfunc::max {*}$values
 }
 
-proc model::main {} {
+# The transistors' sine costs more than the rest of the bench together, so it runs
+# only where model_agreement is judged, unless the caller names more corners.
+proc model::runs_transistors {corner corners} {
+    expr {$corners eq "all" || $corner in [split $corners ,]}
+}
+
+proc model::main {{transistorCorners tt}} {
     variable swing
     variable start
     variable stop
     variable step
     global env
 
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_CORNER} {
         if {![info exists env($name)]} {
             error "model: $name is not set"
         }
@@ -178,6 +186,7 @@ proc model::main {} {
     set header $env(SIGNOFF_HEADER)
     set netlist $env(SIGNOFF_NETLIST)
     set vdd $env(SIGNOFF_VDD)
+    set transistors [runs_transistors $env(SIGNOFF_CORNER) $transistorCorners]
     set root [pwd]
     if {![file exists [file join $root build model babtrack.osdi]]} {
         error "model: build/model/babtrack.osdi is missing (make model)"
@@ -206,25 +215,27 @@ proc model::main {} {
     set fswPeak [maximum $frequency]
 
     # TRANSISTORS
-    set figures [model_params::run_deck sine_transistors $dir $header $netlist $root]
-    set table [waveform::read_table [file join $dir sine_transistors.dat]]
-    set times [waveform::column $table time]
-    set envelope [waveform::column $table v(envsrc)]
-    set measured [tracking::error_pct $times [waveform::column $table v(out)] $envelope $start $stop $swing]
-    set delay [dict get $measured delay]
-    set shifted {}
-    foreach time $grid {
-        lappend shifted [expr {$time - $delay}]
+    if {$transistors} {
+        set figures [model_params::run_deck sine_transistors $dir $header $netlist $root]
+        set table [waveform::read_table [file join $dir sine_transistors.dat]]
+        set times [waveform::column $table time]
+        set envelope [waveform::column $table v(envsrc)]
+        set measured [tracking::error_pct $times [waveform::column $table v(out)] $envelope $start $stop $swing]
+        set delay [dict get $measured delay]
+        set shifted {}
+        foreach time $grid {
+            lappend shifted [expr {$time - $delay}]
+        }
+        set output [waveform::resample $times [waveform::column $table v(out)] $grid]
+        set reference [waveform::resample $times $envelope $shifted]
+        set residual [lmap value $output base $reference {expr {$value - $base}}]
+        set edges [rising_edges $times [waveform::column $table v(sw)] [expr {$vdd / 2.0}]]
+        set rippleTransistors [ripple_rms $grid $residual $edges $start $stop]
+        set transistorEfficiency [dict get $figures efficiency_pct]
+        lassign [extremes $grid [waveform::resample $times $envelope $grid]] lowTime highTime
+        set transistorLow [local_frequency $edges $lowTime]
+        set transistorHigh [local_frequency $edges $highTime]
     }
-    set output [waveform::resample $times [waveform::column $table v(out)] $grid]
-    set reference [waveform::resample $times $envelope $shifted]
-    set residual [lmap value $output base $reference {expr {$value - $base}}]
-    set edges [rising_edges $times [waveform::column $table v(sw)] [expr {$vdd / 2.0}]]
-    set rippleTransistors [ripple_rms $grid $residual $edges $start $stop]
-    set transistorEfficiency [dict get $figures efficiency_pct]
-    lassign [extremes $grid [waveform::resample $times $envelope $grid]] lowTime highTime
-    set transistorLow [local_frequency $edges $lowTime]
-    set transistorHigh [local_frequency $edges $highTime]
 
     # TWO TONES
     model_params::run_deck two_tone_model $dir $header $netlist $root
@@ -233,30 +244,38 @@ proc model::main {} {
         2.5e-6 20e-6 {0.9e6 1.1e6}]
     spectrum::write_spectrum [file join $dir two_tone_spectrum.dat] $spectrum
 
-    # FIGURES
-    set transistorError [dict get $measured error_pct]
-    puts [format "agreement_pct = %.4f" [expr {$modelError - $transistorError}]]
+    # MODEL FIGURES
     puts [format "error_pct = %.4f" $modelError]
     puts [format "averaged_error_pct = %.4f" [dict get $averaged error_pct]]
-    puts [format "transistor_error_pct = %.4f" $transistorError]
     puts [format "ripple_rms_mv = %.3f" [expr {$rippleModel * 1000}]]
-    puts [format "transistor_ripple_rms_mv = %.3f" [expr {$rippleTransistors * 1000}]]
-    puts [format "ripple_rms_ratio = %.3f" [expr {$rippleModel / $rippleTransistors}]]
     puts [format "efficiency_pct = %.3f" $modelEfficiency]
-    puts [format "transistor_efficiency_pct = %.3f" $transistorEfficiency]
-    puts [format "efficiency_difference_pct = %.3f" [expr {$modelEfficiency - $transistorEfficiency}]]
     puts [format "fsw_low_mhz = %.3f" $fswLow]
     puts [format "fsw_high_mhz = %.3f" $fswHigh]
     puts [format "fsw_peak_mhz = %.3f" $fswPeak]
-    puts [format "transistor_fsw_low_mhz = %.3f" [expr {$transistorLow * 1e-6}]]
-    puts [format "transistor_fsw_high_mhz = %.3f" [expr {$transistorHigh * 1e-6}]]
     foreach name {bin_khz tone_low_dbv tone_high_dbv im3_low_dbc im3_high_dbc im3_dbc} {
         puts [format "two_tone_%s = %.3f" $name [dict get $spectrum $name]]
+    }
+
+    # MODEL AGAINST TRANSISTORS
+    if {$transistors} {
+        set transistorError [dict get $measured error_pct]
+        puts [format "agreement_pct = %.4f" [expr {$modelError - $transistorError}]]
+        puts [format "transistor_error_pct = %.4f" $transistorError]
+        puts [format "transistor_ripple_rms_mv = %.3f" [expr {$rippleTransistors * 1000}]]
+        puts [format "ripple_rms_ratio = %.3f" [expr {$rippleModel / $rippleTransistors}]]
+        puts [format "transistor_efficiency_pct = %.3f" $transistorEfficiency]
+        puts [format "efficiency_difference_pct = %.3f" [expr {$modelEfficiency - $transistorEfficiency}]]
+        puts [format "transistor_fsw_low_mhz = %.3f" [expr {$transistorLow * 1e-6}]]
+        puts [format "transistor_fsw_high_mhz = %.3f" [expr {$transistorHigh * 1e-6}]]
     }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch model::main message]} {
+    if {[llength $argv] > 1} {
+        puts stderr "usage: tclsh model_bench.tcl \[CORNERS\]"
+        exit 2
+    }
+    if {[catch {model::main {*}$argv} message]} {
         puts stderr "model: $message"
         exit 1
     }

@@ -56,6 +56,11 @@ test model-error-1 {averaged error and ripple add in quadrature} -body {
     format %.3f [model::total_error 0.3 0.4]
 } -result 0.500
 
+test model-transistors-1 {the transistors' sine runs at the named corners or at all} -body {
+    list [model::runs_transistors tt tt] [model::runs_transistors ss_hot tt] \
+        [model::runs_transistors ss_hot tt,ss_hot] [model::runs_transistors ff_cold all]
+} -result {1 0 1 1}
+
 test model-card-1 {every card parameter comes from the block runs} -body {
     set parameters {}
     foreach {name source} $model::card {
