@@ -1,7 +1,8 @@
 * SUPPLY AND BIAS
-* Supply and bias rise in 20 ns with out and the load already at the envelope, so the
-* run needs no operating point. Both currents are still to seven digits from 0.3 us
-* (ss_cold, 30 mA either way).
+* Supply and bias rise in 20 ns with the coil's share of the load already in place, so
+* the run needs no operating point. Both currents are still to seven digits from 0.3 us
+* (ss_cold, 30 mA either way). Setting out to the envelope by .ic as well cost about a
+* quarter more iterations.
 vavdd avdd 0 pwl(0 0 20n {vdd})
 iamp ib_amp 0 pwl(0 0 20n 20u)
 ismp ib_smp 0 pwl(0 0 20n 20u)
@@ -25,8 +26,3 @@ cpwm pwm 0 100f
 * 250 MHz, and at +30 mA it oscillates.
 xload out pa_load
 icoil 0 out dc {venv/25 - iout}
-
-* START
-* The snubber's capacitor (xamp.zn) starts charged as well, else it pulls out down
-* through its 20 ohm.
-.ic v(out)={venv} v(amp_out)={venv} v(env)={venv} v(xamp.zn)={venv}
