@@ -20,6 +20,7 @@ vload out load 0
 xload load pa_load
 
 * START
-* The snubber's capacitor (xamp.zn) starts charged as well, else it pulls out down
-* through its 20 ohm.
-.ic v(out)={vstart} v(load)={vstart} v(env)={vstart} v(xdut.xamp.zn)={vstart}
+* out and the load start at vstart. uic starts other nodes at zero whatever .ic says
+* where only the kit's subcircuits or OSDI devices hold them (the snubber's MIM
+* capacitor, env on the input gates), so they are left to the loop.
+.ic v(out)={vstart} v(load)={vstart}

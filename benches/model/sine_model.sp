@@ -14,7 +14,7 @@ xinductor sw coil board_inductor current=64m
 vcoil coil out 0
 vload out load 0
 xload load pa_load
-.ic v(out)=1.6 v(load)=1.6 v(env)=1.6
+.ic v(out)=1.6 v(load)=1.6
 
 * ENVELOPE
 venv_src envsrc 0 dc 1.6 sin(1.6 0.8 2meg 0.5u)
