@@ -1,9 +1,12 @@
 * SUPPLY AND BIAS
-* Supply, bias and load rise together from zero, so the run needs no operating point.
-vavdd avdd 0 pwl(0 0 1u {vdd})
-iamp ib_amp 0 pwl(0 0 1u 20u)
-ismp ib_smp 0 pwl(0 0 1u 20u)
-icmp ib_cmp 0 pwl(0 0 1u 20u)
+* Supply and bias rise in 20 ns with the coil's share of the load already in place, so
+* the run needs no operating point. Both currents are still to seven digits from 0.3 us
+* (ss_cold, 30 mA either way). Setting out to the envelope by .ic as well cost about a
+* quarter more iterations.
+vavdd avdd 0 pwl(0 0 20n {vdd})
+iamp ib_amp 0 pwl(0 0 20n 20u)
+ismp ib_smp 0 pwl(0 0 20n 20u)
+icmp ib_cmp 0 pwl(0 0 20n 20u)
 
 * ENVELOPE SOURCE
 venv_src envsrc 0 dc {venv}
@@ -22,4 +25,4 @@ cpwm pwm 0 100f
 * amplifier supplies exactly iout. Without the 25 ohm the amplifier rings near
 * 250 MHz, and at +30 mA it oscillates.
 xload out pa_load
-icoil 0 out pwl(0 0 1u {venv/25 - iout})
+icoil 0 out dc {venv/25 - iout}
