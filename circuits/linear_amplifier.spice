@@ -79,6 +79,24 @@ xmon8 out ngate vss vss sg13_hv_nmos w=150u l=0.5u ng=15
 xmon9 out ngate vss vss sg13_hv_nmos w=150u l=0.5u ng=15
 xmon10 out ngate vss vss sg13_hv_nmos w=150u l=0.5u ng=15
 
+* STANDBY
+xsp pgate en avdd avdd sg13_hv_pmos w=10u l=0.4u ng=1
+xsn ngate en_b vss vss sg13_hv_nmos w=5u l=0.45u ng=1
+xdis out en_b vss vss sg13_hv_nmos w=80u l=0.45u ng=8 $ 25 ohm at ss_hot, damps the coil and load
+
+* With the output gates clamped, xm25 and xm26 see the whole supply, and their gates
+* would drift on sub-threshold current, so the class-AB gates are clamped as well.
+xsabp vabp en avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
+xsabn vabn en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+
+* The NMOS pair's tail and drains are held at avdd, so the pair is off whatever the
+* envelope. Left floating, they charge through the pair from avdd for tens of us.
+xstail ntail en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
+xssp1 sp1 en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
+xssp2 sp2 en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
+xsrep nrep en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
+xsref nref en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ NMOS tails and sinks off
+
 * COMPENSATION
 * Most of the Miller capacitance goes to ngate. The NMOS side has twice the gm of the
 * PMOS side, and an even split costs about 3 degrees of margin at ff_cold.
