@@ -37,6 +37,16 @@ xmtp ptail ib_amp avdd avdd sg13_hv_pmos w=320u l=1u ng=32 $ tail, 0.8 mA
 xm3 sn1 inn ptail ptail sg13_hv_pmos w=600u l=0.5u ng=60 $ own well for headroom at 0.8 V
 xm4 sn2 inp ptail ptail sg13_hv_pmos w=600u l=0.5u ng=60
 
+* PMOS TAIL SWITCH
+* Near the top of the envelope on a 3.0 V supply the PMOS pair runs out of headroom,
+* and its tail current is passed to the NMOS tail instead, so the input stage keeps
+* its gm there and the output impedance at 2.4 V stays near its 1.6 V value.
+xgsd vgs vgs avdd avdd sg13_hv_pmos w=2u l=1u ng=1 $ sets the switch point near avdd - 0.3 V on ptail
+xgsn vgs nref vss vss sg13_hv_nmos w=1u l=1u ng=1 $ 10 uA
+xgs gsd vgs ptail ptail sg13_hv_pmos w=40u l=0.5u ng=4
+xgm1 gsd gsd vss vss sg13_hv_nmos w=10u l=1u ng=1
+xgm2 ntail gsd vss vss sg13_hv_nmos w=10u l=1u ng=1
+
 * SUMMING STAGE
 xm15 sp1 ib_amp avdd avdd sg13_hv_pmos w=110u l=1u ng=11 $ class-AB branch share
 xm16 sp2 ib_amp avdd avdd sg13_hv_pmos w=110u l=1u ng=11
@@ -95,6 +105,7 @@ xstail ntail en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
 xssp1 sp1 en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
 xssp2 sp2 en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
 xsrep nrep en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
+xsgs vgs en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 $ tail switch off
 xsref nref en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ NMOS tails and sinks off
 
 * COMPENSATION
