@@ -119,8 +119,10 @@ xrcn cn1 ngate vss rppd w=2u l=1u
 * OUTPUT SNUBBER
 * A light PA load leaves the output stage with a high gain near the unity-gain frequency,
 * and 20 pF alone gave about 3 degrees at ff_cold. The series RC loads out with about
-* 20 ohm from 50 MHz up and draws no DC current.
-xzr out zn vss rppd w=30u l=2u $ 20 ohm
+* 15 ohm from 50 MHz up and draws no DC current. It also takes most of the coil's Rp
+* current step at each sw edge, and 15 ohm rather than 20 keeps that spike, with the
+* ripple at 2.4 V, inside the 32 mV wake-up band at ss_hot.
+xzr out zn vss rppd w=30u l=1.5u $ 15 ohm
 xzc zn vss cap_cmim w=30u l=30u m=151 $ 205 pF, the kit's MIM is at most 30 um a side
 
 * WIRE LOADS
