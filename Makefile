@@ -182,12 +182,12 @@ mismatch: layout
 	done | tee build/mismatch/summary.txt
 
 # CROSSED CORNERS
-# Each block's shortest bench once at each crossing, outside CI. The four
+# Each block's shortest bench once at each crossing, outside CI. The five
 # crossings run side by side with CROSSED_JOBS cores each, and the benches of
 # one crossing one after another. A bench that fails to run is reported and the
 # loop goes on, so every result is recorded.
-CROSSED         := ff_hot_low ss_hot_bcs ff_cold_wcs ss_cold_high
-CROSSED_BENCHES := startup linear_ac stability sampler sampler_step ripple
+CROSSED         := ff_hot_low ff_hot_high ss_hot_bcs ff_cold_wcs ss_cold_high
+CROSSED_BENCHES := startup linear_ac stability sampler sampler_step ripple standby
 CROSSED_JOBS    ?= 3
 
 crossed:
