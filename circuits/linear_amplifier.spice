@@ -37,6 +37,16 @@ xmtp ptail ib_amp avdd avdd sg13_hv_pmos w=320u l=1u ng=32 $ tail, 0.8 mA
 xm3 sn1 inn ptail ptail sg13_hv_pmos w=600u l=0.5u ng=60 $ own well for headroom at 0.8 V
 xm4 sn2 inp ptail ptail sg13_hv_pmos w=600u l=0.5u ng=60
 
+* PMOS TAIL SWITCH
+* Near the top of the envelope on a 3.0 V supply the PMOS pair runs out of headroom,
+* and its tail current is passed to the NMOS tail instead, so the input stage keeps
+* its gm there and the output impedance at 2.4 V stays near its 1.6 V value.
+xgsd vgs vgs avdd avdd sg13_hv_pmos w=2u l=1u ng=1 $ sets the switch point near avdd - 0.3 V on ptail
+xgsn vgs nref vss vss sg13_hv_nmos w=1u l=1u ng=1 $ 10 uA
+xgs gsd vgs ptail ptail sg13_hv_pmos w=40u l=0.5u ng=4
+xgm1 gsd gsd vss vss sg13_hv_nmos w=10u l=1u ng=1
+xgm2 ntail gsd vss vss sg13_hv_nmos w=10u l=1u ng=1
+
 * SUMMING STAGE
 xm15 sp1 ib_amp avdd avdd sg13_hv_pmos w=110u l=1u ng=11 $ class-AB branch share
 xm16 sp2 ib_amp avdd avdd sg13_hv_pmos w=110u l=1u ng=11
@@ -79,6 +89,25 @@ xmon8 out ngate vss vss sg13_hv_nmos w=150u l=0.5u ng=15
 xmon9 out ngate vss vss sg13_hv_nmos w=150u l=0.5u ng=15
 xmon10 out ngate vss vss sg13_hv_nmos w=150u l=0.5u ng=15
 
+* STANDBY
+xsp pgate en avdd avdd sg13_hv_pmos w=10u l=0.4u ng=1
+xsn ngate en_b vss vss sg13_hv_nmos w=5u l=0.45u ng=1
+xdis out en_b vss vss sg13_hv_nmos w=80u l=0.45u ng=8 $ 25 ohm at ss_hot, damps the coil and load
+
+* With the output gates clamped, xm25 and xm26 see the whole supply, and their gates
+* would drift on sub-threshold current, so the class-AB gates are clamped as well.
+xsabp vabp en avdd avdd sg13_hv_pmos w=2u l=0.4u ng=1
+xsabn vabn en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+
+* The NMOS pair's tail and drains are held at avdd, so the pair is off whatever the
+* envelope. Left floating, they charge through the pair from avdd for tens of us.
+xstail ntail en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
+xssp1 sp1 en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
+xssp2 sp2 en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
+xsrep nrep en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1
+xsgs vgs en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 $ tail switch off
+xsref nref en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ NMOS tails and sinks off
+
 * COMPENSATION
 * Most of the Miller capacitance goes to ngate. The NMOS side has twice the gm of the
 * PMOS side, and an even split costs about 3 degrees of margin at ff_cold.
@@ -90,8 +119,10 @@ xrcn cn1 ngate vss rppd w=2u l=1u
 * OUTPUT SNUBBER
 * A light PA load leaves the output stage with a high gain near the unity-gain frequency,
 * and 20 pF alone gave about 3 degrees at ff_cold. The series RC loads out with about
-* 20 ohm from 50 MHz up and draws no DC current.
-xzr out zn vss rppd w=30u l=2u $ 20 ohm
+* 15 ohm from 50 MHz up and draws no DC current. It also takes most of the coil's Rp
+* current step at each sw edge, and 15 ohm rather than 20 keeps that spike, with the
+* ripple at 2.4 V, inside the 32 mV wake-up band at ss_hot.
+xzr out zn vss rppd w=30u l=1.5u $ 15 ohm
 xzc zn vss cap_cmim w=30u l=30u m=151 $ 205 pF, the kit's MIM is at most 30 um a side
 
 * WIRE LOADS
