@@ -1,5 +1,5 @@
 babtrack ripple at a steady envelope with bond wires on every supply and ground pin
-.param venv=1.6
+.param venv=1.6 vstart={venv}
 .include board.sp
 .include ../circuits/babtrack.spice
 
@@ -14,9 +14,10 @@ rwire2 mid2 pad 50m
 .ends bond_wires
 
 * SUPPLIES
-vavdd avdd 0 pwl(0 0 1u {vdd})
-vpvdd pvdd 0 pwl(0 0 1u {vdd})
-ven en_src 0 pwl(0 0 1u {vdd})
+* The supplies rise in 20 ns from a state near the loop's own, as in whole_circuit.inc.
+vavdd avdd 0 pwl(0 0 20n {vdd})
+vpvdd pvdd 0 pwl(0 0 20n {vdd})
+ven en_src 0 pwl(0 0 20n {vdd})
 ren en_src en 1k
 xwire_avdd avdd avdd_pad bond_wires
 xwire_pvdd pvdd pvdd_pad bond_wires
@@ -29,13 +30,16 @@ renv envsrc env 50
 xdut env en out sw avdd_pad pvdd_pad vss_pad pvss_pad babtrack
 
 * BOARD
-xinductor sw coil board_inductor
+xinductor sw coil board_inductor current={vstart/25}
 vcoil coil out 0
 vload out load 0
 xload load pa_load
 
+* START
+.ic v(out)={vstart} v(load)={vstart}
+
 .save v(out) v(envsrc) v(sw) v(avdd) v(pvdd) v(vss_pad) v(pvss_pad) v(avdd_pad) v(pvdd_pad) i(vload) i(vcoil) @n.xdut.xbias.xoa.nsg13_hv_nmos[ids]
-.tran 0.2n 2.35u 0 0.5n uic
+.tran 0.2n 1.35u 0 0.5n uic
 
 .control
 run
