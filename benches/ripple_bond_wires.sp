@@ -30,7 +30,9 @@ renv envsrc env 50
 xdut env en out sw avdd_pad pvdd_pad vss_pad pvss_pad babtrack
 
 * BOARD
-xinductor sw coil board_inductor current={vstart/25}
+* The coil starts without current. Its current would have to enter through the pvss
+* wires, whose own current starts at zero, and the run stopped at its first step.
+xinductor sw coil board_inductor
 vcoil coil out 0
 vload out load 0
 xload load pa_load

@@ -49,6 +49,12 @@ xnd2n ngate n_buf pvss pvss sg13_hv_nmos w=100u l=0.45u ng=10 $ fast turn-off
 xnd2p ngate n_buf pvdd pvdd sg13_hv_pmos w=6u l=0.4u ng=1 $ slow turn-on from the gate sense
 xnd3p ngate n_fast pvdd pvdd sg13_hv_pmos w=20u l=0.4u ng=2 $ fast turn-on from the sw sense
 xpcl pgate n_fast pvdd pvdd sg13_hv_pmos w=200u l=0.4u ng=20 $ pgate clamp
+* The slow path turns the NMOS on from the gate sense while sw is still high, where
+* little or no coil current pulls it down (a light load, or pwm forced low by standby).
+* The falling sw edge then kicks the PMOS gate 0.4 V low through the Miller capacitor,
+* and 3 to 21 mA ran through both switches. The same clamp now holds pgate while n_buf
+* turns the NMOS on by either path.
+xpcl2 pgate n_buf pvdd pvdd sg13_hv_pmos w=200u l=0.4u ng=20
 
 * POWER SWITCHES
 xpsw sw pgate pvdd pvdd sg13_hv_pmos w=8000u l=0.4u ng=800 $ 0.92 ohm at ss_hot
