@@ -85,8 +85,17 @@ corner's header and netlist, and writes model_params.txt in the run folder.
 The model bench (`signoff sim signoff/babtrack.toml model --corner tt`) runs
 scripts/model_bench.tcl at each corner. It extracts the parameters, runs the
 model on the 2 MHz sine with the board and load of the transistor benches,
-runs the transistors on the same sine, and runs the model on the two-tone
-envelope. The record of both sine runs is one envelope period from 2 us.
+and runs the model on the two-tone envelope. At tt, where model_agreement is
+judged, it also runs the transistors on the same sine. That run costs more
+than the rest of the bench together, so at the other corners the bench
+prints only the model's own figures, and model_ripple_estimate is judged at
+tt alone. The configuration's variable model_transistors names the corners
+that run the transistors (tt, or all).
+
+Both sine runs start near the operating point, as the whole-circuit benches
+do (doc/bench_start.md): the supplies rise in 20 ns with out at 1.6 V and
+the load's current in the coil, the sine starts at 0.5 us, and the record is
+one envelope period from 1 us.
 
 | Figure | Meaning |
 |---|---|
@@ -97,7 +106,47 @@ envelope. The record of both sine runs is one envelope period from 2 us.
 | fsw_low_mhz, fsw_high_mhz, fsw_peak_mhz | model's frequency where the sine is lowest and highest, and its highest over the sine |
 | two_tone_* | spectrum of the model's out on the two-tone envelope (doc/two_tone.md) |
 
-The transistors' figures of the same names (transistor_*) are printed beside
-the model's. A transistor's switching frequency there is the inverse of the
-one period that holds the sine's lowest or highest point, so it scatters by a
-few MHz from run to run.
+Where the transistors run, their figures of the same names (transistor_*)
+are printed beside the model's, with agreement_pct and ripple_rms_ratio. A
+transistor's switching frequency there is the inverse of the one period that
+holds the sine's lowest or highest point, so it scatters by a few MHz from
+run to run.
+
+## Model against transistors at every corner
+
+`make model-corners` runs the model bench at every corner with the
+transistors' sine (`-D model_transistors=all`), outside CI, and writes
+build/model_corners/summary.md. The run below is from commit 9b731ae, with
+every block on its schematic (`MODEL_FLAGS=--schematic`), because the
+comparator's layout does not yet have the standby devices of its schematic.
+
+| Corner | Model error (%) | Transistor error (%) | Agreement (%) | Ripple ratio |
+|---|---|---|---|---|
+| tt | 0.5554 | 0.5437 | 0.0117 | 1.043 |
+| ss_cold | 0.5606 | 0.6058 | -0.0453 | 0.804 |
+| ss_hot | 0.7216 | 0.6250 | 0.0966 | 1.016 |
+| ff_cold | 0.4580 | 0.4532 | 0.0047 | 1.025 |
+
+Every model row holds at every corner, model_agreement within 0.1 % of swing
+against its 0.5 % bar and the ripple estimate within 0.80 to 1.05 of the
+transistors' ripple against 0.67 to 1.5.
+
+The decks of c6fa30a, which started the sine at 1.5 us, gave the same model
+figures on the same netlist. The transistors' figures moved as follows.
+
+| Corner | Transistor error, old start (%) | Transistor error (%) | Ripple ratio, old start | Ripple ratio |
+|---|---|---|---|---|
+| tt | 0.5452 | 0.5437 | 1.005 | 1.043 |
+| ss_cold | 0.6554 | 0.6058 | 0.860 | 0.804 |
+| ss_hot | 0.6180 | 0.6250 | 1.014 | 1.016 |
+| ff_cold | 0.4527 | 0.4532 | 1.031 | 1.025 |
+
+The record holds only five or six switching periods, and their phase on the
+sine drifts by about 10 ns from one envelope period to the next. The new start
+lands at another phase (the first rising edge of the tt record is 25 ns into
+it, against 71 ns before), so the transistors' ripple and error over one
+period move with it. At tt two consecutive periods of each run gave 8.77 and
+8.86 mV of ripple with the old start, and 8.45 and 8.53 mV with the new one.
+At ss_cold one fewer switching period falls inside the record, which moves
+the transistors' figures by up to 8 %. The model has no switching phase and
+is unchanged.
