@@ -2,12 +2,13 @@ babtrack standby current, wake-up and sleep
 .param awake=1 rload=25 venv=2.4
 
 * TIMING
-* en stays high for 2.1 us, just past the wake-up bar, because the run spends its
-* CPU time while the circuit switches. With en low the current is read at 30 us: the
-* sampler's equaliser tail discharges on sub-threshold current and reaches 5 % a
-* microsecond only after about 25 us at ss_cold.
-.param twake=1.1u tsleep=3.2u
-.param tstop={awake > 0 ? 4.3u : 30u}
+* en stays high for 1 us, because the run spends its CPU time while the circuit
+* switches. A wake-up slower than that prints no wake time, which fails the row, so
+* the bench holds the wake time to 1 us, within the 2 us row. With en low the current
+* is read at 30 us: the sampler's equaliser tail discharges on sub-threshold current
+* and reaches 5 % a microsecond only after about 25 us at ss_cold.
+.param twake=1.1u tsleep=2.1u
+.param tstop={awake > 0 ? 3.2u : 30u}
 .param tmax={awake > 0 ? 1n : 10n}
 .csparam awake={awake}
 .csparam tread={tstop}
