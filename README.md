@@ -202,11 +202,13 @@ run of the tt deck at 1.6 V, extracted core).
 | Port | Direction | Description |
 |---|---|---|
 | env | input | envelope, 0.8 to 2.4 V, from a 50 ohm source |
+| en | input | standby control, avdd-domain CMOS level, high runs the modulator |
 | out | output | modulated supply to the PA driver drain |
 | sw | output | switching node to the off-chip inductor |
 | avdd | supply | amplifier, sampler, comparator and bias cell, 3.0 to 3.6 V |
 | pvdd | supply | switching stage and its drivers, same rail as avdd |
-| gnd | ground | one ground for all blocks |
+| vss | ground | amplifier, sampler, comparator and bias cell |
+| pvss | ground | switching stage alone, joined to vss on the board |
 
 ## Use
 

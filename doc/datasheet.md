@@ -38,11 +38,13 @@ mean current.
 | Port | Direction | Description |
 |---|---|---|
 | env | input | envelope, 0.8 to 2.4 V, from a 50 ohm source; drives MOS gates only |
+| en | input | standby control, avdd-domain CMOS level; high runs the modulator, low stops every bias current, holds sw and out at vss and leaves leakage only |
 | out | output | modulated supply to the PA driver's drain; also the amplifier's feedback |
 | sw | output | switching node, to the off-chip inductor |
 | avdd | supply | amplifier, sampler, comparator and bias cell |
 | pvdd | supply | switching stage and its drivers, same rail as avdd |
-| gnd | ground | one ground for every block |
+| vss | ground | amplifier, sampler, comparator and bias cell |
+| pvss | ground | switching stage alone; joined to vss on the board, not on chip |
 
 ## Operating conditions
 

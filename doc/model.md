@@ -7,12 +7,15 @@ monitor outputs.
 
 | Port | Direction | Description |
 |---|---|---|
-| env, out, sw, avdd, pvdd, gnd | as the top level | |
+| env, out, sw, avdd, pvdd, vss | as the top level (vss for both grounds) | |
 | ripple | output | estimated output ripple, V rms |
 | fsw | output | local switching frequency, 1 V per MHz |
 
 Every parameter comes from a block simulation of the cells at the same corner,
 run by the model bench. The model is not fitted to the whole circuit.
+
+The model describes the running modulator only. It has no en port, so it does
+not model standby, wake-up or sleep, and it takes the two grounds as one.
 
 ## Equations
 
