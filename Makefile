@@ -149,8 +149,10 @@ SOURCES := signoff/babtrack.toml build/signoff/babtrack/spec/values.csv "schemat
            signoff/current_sampler.toml build/signoff/current_sampler/spec/values.csv "extracted sampler" \
            signoff/current_comparator.toml build/signoff/current_comparator/spec/values.csv "extracted comparator"
 
+# The sign-off runs the transistors' sine at tt only, so the model table comes from
+# make model-corners.
 datasheet:
-	$(TCLSH) scripts/datasheet_rows.tcl doc/datasheet.md build/signoff/babtrack/spec/model $(SOURCES)
+	$(TCLSH) scripts/datasheet_rows.tcl doc/datasheet.md $(MODEL_RUN)/sim/spec/model $(SOURCES)
 	$(TCLSH) scripts/datasheet_rows.tcl README.md - $(SOURCES)
 
 # TESTS

@@ -3,8 +3,8 @@ load "scripts/plot_style.gp"
 # WINDOW
 # The last 350 ns of the run, five to six switching periods. The ripple is taken
 # about the mean of out over the same window.
-start = 2.0e-6
-stop = 2.35e-6
+start = 1.0e-6
+stop = 1.35e-6
 stats [start:stop] data using 1:2 name "out" nooutput
 
 set multiplot layout 2,1 title "Output ripple at a steady 1.6 V envelope\n" . run_line("ripple bench, venv = 1.6 V", whole_circuit)

@@ -1,5 +1,5 @@
 heading = "Tracking of the 16-tone high-PAPR envelope\n"
 bench = "papr bench"
-start = 1.5
-stop = 4.85
+start = 0.5
+stop = 3.85
 load "scripts/plot_tracking.gp"
