@@ -245,12 +245,61 @@ signoff/babtrack.toml BENCH` runs of that bench.
   from the sw sense, together with the gate clamp, which leaves 0.8 mA at
   30 mA and 3.2 mA at 10 mA of coil current (7.8 mA in the first cut).
 
+- **Shoot-through in standby and at light load.** With 20 pF alone, the
+  standby bench's wake-up runs showed 3.4 mA (ff_cold) to 12.5 mA (ss_hot)
+  through both switches (schematic comparator), and 21 mA at ff_cold on the
+  extracted comparator. When en falls while the PMOS is on with little or no
+  coil current, or at a light load's falling edge, sw stays high after the
+  PMOS turns off, so the NMOS is turned on by the slow path from the gate
+  sense. sw then falls through the Miller capacitor and kicks the PMOS gate
+  0.4 V low, while the clamp xpcl waited for the sw sense. A second clamp of
+  the same size (xpcl2) now holds pgate at pvdd whenever n_buf turns the NMOS
+  on, by either path. The standby bench's worst then fell to 0.0017 mA at
+  ff_cold and 0.0006 mA at ss_hot (first attempt, extracted sampler and
+  comparator). It costs 3 mV of ripple at ss_hot and 2.4 V (49.2 against
+  46.4 mV) and 0.09 ns of body-diode time there (4.43 ns against 4.34 ns).
+  A wider turn-off hold (xpd2p at 160 um) with the clamp gave the same
+  shoot-through and was not kept.
+
 ## Bias cell
 
 - **Start-up leg drawing 1 to 2.3 uA once running.** The first pull-up ran
   from avdd with its gate on gnd, and a wiring slip left it off while the
   operating point still came out running. The pull-up now runs from vbp to
   the start-up node with its gate on vbn, and draws under 100 nA.
+
+## Standby
+
+Figures in this section come from `signoff sim signoff/babtrack.toml standby`
+runs, on the schematic comparator unless an entry says otherwise.
+
+- **Standby current drifting as 1/t after power-up** (14.6 nA at tt at 10 us,
+  6.9 % per us). The NMOS pair's tail and drains and the nrep mirror charged
+  from avdd through the pair, whose gates sit at the envelope. They are held
+  at avdd in standby now. The sampler's equaliser tail still drains on
+  sub-threshold current, so the current is read at 29 and 30 us, where it
+  moves less than 5 % a microsecond at ss_cold.
+- **wake_time missed at ss_cold and ss_hot (2.02 to 2.07 us), first attempt.**
+  On a 3.0 V supply the PMOS input pair loses headroom at 2.4 V, the output
+  impedance rises to 1.86 ohm at ss_hot (1.36 ohm at 1.6 V), and the ripple's
+  troughs reach 34.3 mV below the envelope, outside the 32 mV band that the
+  row reads on the instantaneous output. A larger NMOS tail (0.9 to 1.2 mA)
+  gave 1.52 ohm but cost the light-load phase margin at ff_cold (43.6 deg), so
+  it was reverted.
+- **Second attempt.** A PMOS tail switch (xgs) hands the PMOS pair's tail
+  current to the NMOS tail near the top of the range on a low supply. The
+  output impedance at 2.4 V on ss_hot fell to 1.58 ohm with 47.6 deg of
+  light-load margin at ff_cold. The trough at ss_hot with 25 ohm was still
+  32.4 mV, set mostly by the step of the coil's parallel-resistance current
+  at the falling sw edge.
+- **Third attempt.** The snubber's resistor went from 20 to 15 ohm. The trough
+  fell to 31.3 mV and the wake time to 0.12 us on the schematic, with a worst
+  phase margin of 57.8 deg and 47.75 deg with 20 pF alone. On the extracted
+  sampler and comparator, with the pgate clamp of the switching stage, the
+  trough at ss_hot, 2.4 V and 25 ohm passes 32 mV again, so the row stays
+  missed there and is listed in signoff/pending. The output reaches the
+  envelope about 0.12 us after en rises, and only the steady ripple, which
+  the ripple rows judge, leaves the band.
 
 ## Benches and measurements
 
