@@ -59,11 +59,15 @@ each case, and says whether that check runs in CI now or comes later.
      - The whole-circuit transients have no valid DC operating point, so
        Newton fails or starts from a shoot-through middle state.
      - serious
-     - Every whole-circuit run starts with uic from a 1 us supply ramp and
-       prints the bias current and abs(out - env) at 1.5 us. The quiescent
-       run prints how far pwm sits from a rail.
+     - Every whole-circuit run starts with uic and prints the bias current
+       and abs(out - env) once the loop repeats itself. The quiescent run
+       prints how far pwm sits from a rail. The runs first rose from zero on a
+       1 us supply ramp and read the guards at 1.5 us. They now rise in 20 ns
+       from out and the coil current set near the loop's own state and read
+       them at 0.5 us (doc/bench_start.md), and the standby bench powers the
+       circuit up from zero and wakes it at every corner.
      - Now: the start-up guard rows of tracking, papr, ripple and
-       quiescent, and quiescent_pwm_at_rail.
+       quiescent, quiescent_pwm_at_rail, and the standby rows.
    * - R6
      - The sampler's mismatch budget left out the kit's 3 nm length error
        and the fold mirrors, and sat inside the spread of a 30-sample sigma.

@@ -34,16 +34,15 @@ Verilog-A model is described in `doc/model.md`.
 ## Results
 
 All figures below come from one run: `bash .ci/run` in a clean clone of
-commit c26a887 on 2026-12-20, with an empty HOME, which took 28 minutes (1709 s) on
-8 cores (the three configurations side by side; see "CI time" below). The
-sampler and the comparator are drawn, and every configuration simulates their
-extracted netlists (Magic, capacitance only). The amplifier, switching stage
-and bias cell are still schematic, with estimated wire loads, and so are the
-wires between the blocks at the top level. A whole-circuit row is therefore
-judged on the extracted core with the rest on its schematic. The model rows
-judge the cycle-averaged Verilog-A model, whose parameters come from block
-runs of the same netlists at each corner (`doc/model.md`). The corners are
-tt, ss_cold, ss_hot and ff_cold of the locked limits, and the sampler's
+commit CI_COMMIT, with an empty HOME, on 8 cores. The sampler and the
+comparator are drawn, and every configuration simulates their extracted
+netlists (Magic, capacitance only). The amplifier, switching stage and bias
+cell are still schematics with estimated wire loads, and so are the wires
+between the blocks at the top level, so a whole-circuit row is judged on the
+extracted sampler and comparator with the rest on its schematic. The model
+rows judge the cycle-averaged Verilog-A model, whose parameters come from
+block runs of the same netlists at each corner (`doc/model.md`). The corners
+are tt, ss_cold, ss_hot and ff_cold of the locked limits, and the sampler's
 mismatch row uses 30 fixed seeds at tt.
 
 The table lists the locked rows first (`signoff/babtrack.limits.toml`), then
@@ -105,97 +104,20 @@ missed. `make datasheet` writes it, and the same table in
 | comparator_delay | at most 7 ns | 3.64 | 4.075 | ss_hot | 2.925 | met | extracted comparator |
 <!-- rows: end -->
 
-Verdicts: signoff/babtrack.toml SIGNOFF OPEN (spec 37 of 38, open only
-sampler_step_overshoot, which is listed), signoff/current_sampler.toml and
-signoff/current_comparator.toml SIGNOFF PASS (DRC with zero errors and an
-LVS match). The drawn sampler is 24,250 um2 and the comparator 3,739 um2
-(`doc/current_sampler.png`, `doc/current_comparator.png`).
+CI_VERDICTS
 
-The three planted faults were caught in that run. comparator_bias_doubled
-(the bias cell's comparator mirror drawn at twice its width) failed
-model_switching_frequency_top at 4.34 MHz at ss_hot, where the model bench
-read the doubled hysteresis from its comparator block run.
-one_sided_hysteresis failed switcher_share (91.3 % at ss_hot) on the extracted
-comparator, and runaway_vy_track failed comparator_delay_tt (4.32 ns at tt).
-
-The model agrees with the transistors within 0.11 % of swing at every
-corner (0.012 % at tt, where the row is locked), and its ripple estimate is
-0.88 to 1.04 times the transistors' ripple on the same sine
-(`doc/datasheet.md`, "Model against transistors"). The model's two-tone
-products are at -95.7 dBc at tt, below the floor of the transistors' own
-two-tone record (`doc/two_tone.md`).
-
-`signoff run --release` on each configuration (`doc/release.md`) gave SIGNOFF
-PASS for the sampler and the comparator and SIGNOFF FAIL for the whole
-circuit, on sampler_step_overshoot alone, which has no out_of_reach entry.
-
-The open items are in `signoff/pending`. The sampler's step overshoot is
-still missed after three recorded attempts (`doc/design_failures.md`), two
-crossed-corner cases are listed (`doc/crossed_corners.md`), and the stretch
-row phase_margin_light_load_30ma is missed. The ripple terms at each corner
-are in `doc/ripple.md`.
-
-### Margin aims
-
-Aims for the worst corner, set before the core was drawn. They do not gate
-CI. Figures from the same run, except the 300-seed sampler bands, which come
-from `make mismatch` (`doc/sampler_mismatch.md`).
-
-| Figure | Aim | Worst corner now | Status |
-|---|---|---|---|
-| sampler_ratio_error, 3 sigma | within +-3 % at both currents | 3.26 % (tt, 30 seeds); 300 seeds: 2.92 % at tt, 2.90 % at ss_cold, 2.44 % at ss_hot, -3.11 to 3.46 % at ff_cold (-30 mA) | met at tt, ss_cold and ss_hot; missed at ff_cold after three attempts |
-| ripple at 1.6 V | at most 50 mV | 41.1 mV (ff_cold) | met |
-| ripple at 0.8 and 2.4 V (reported) | | 44.4 mV at 0.8 V, 50.0 mV at 2.4 V (both ss_cold) | reported |
-| phase_margin | at least 52 deg | 60.5 deg (ff_cold, 2.4 V) | met |
-| switching_frequency, low end | at least 5.75 MHz | 6.36 MHz (ss_hot, 2.4 V) | met |
-| sampler_step_overshoot | at most 25 % | 34.7 % (ff_cold, 0 mA, 1.6 V) | missed after three attempts, listed |
+The open items are in `signoff/pending`: the sampler's step overshoot and the
+wake time at ss_hot with 25 ohm, each missed after three recorded attempts
+(`doc/design_failures.md`), one crossed-corner case
+(`doc/crossed_corners.md`), the stretch row phase_margin_light_load_30ma, and
+the three blocks still to be drawn. The standby figures, the split grounds
+and their decoupling are described in `doc/datasheet.md` and `doc/grounds.md`.
 
 ### CI time
 
-The run above took 28 minutes (1709 s) on 8 cores, against an aim of 30
-minutes: 1325 s for the spec stage of signoff/babtrack.toml and 358 s for its
-two planted faults. The run of 8d1a5d8, with the same values and the whole
-circuit's configuration at four runs a core, took 1756 s (1331 s and 402 s).
-The last clean-clone run, of 8179616, whose changes after c26a887 are a
-review of Tcl helpers and notes, gave the same values in every
-configuration and passed, but took 32 minutes (1934 s: 1526 s and 387 s), over
-the aim. Its runs were slower across the board (the tracking run at tt took
-1234 s against 1090 s in the run of 8d1a5d8, with the same runs beside it), so the
-machine's speed moves the total by more than 10 %, and 30 minutes is not held
-with margin. The next lever is the model bench's transistor run, 260 s of
-one core at each corner, which the locked row needs at tt only.
-Every whole-circuit transient simulates about 340 transistors, more than half
-of them the sampler's extracted fingers, and its time step is set by the
-switching edges. The spec stage's time is the simulators' total work over 8
-cores, apart from a tail in which the longest run finishes alone (below).
-
-- The model bench adds about 6 minutes of one core at each corner: its block
-  runs take about 100 s and its transistor run on the sine (2.6 us) about
-  260 s. Its planted fault reruns it at every corner beside the other
-  fault's four ripple runs, within the same 400 s.
-- The benches end where their figures are read. The circuit repeats itself
-  from 1.5 us on, so the ripple bench reads three periods from 1.5 us and
-  ends at 2.35 us, the sampler bench reads 1.5 to 2 us, and the step bench
-  steps at 1.5 us. The tracking bench reads two envelope periods, 2 to 3 us
-  (four before). Each change gave the same figures: the sampler's 30-seed
-  row, its range row and the 36 step runs to every printed digit, and the
-  tracking error at every corner within 0.001 % from the saved waveforms of
-  the run of 0d8ba97 (the efficiency at tt moved from 71.32 to 71.34 %).
-- In the run of 8d1a5d8 the high-PAPR run, the longest single run, started
-  93 s after the others, because the configuration's pool of 32 filled with
-  the sampler's 30 seeds first, and it ran alone for its last 120 s. The
-  configuration now keeps eight runs a core going, but the high-PAPR run
-  still started 95 s in, in the run of 8179616, so the pool size is not what
-  holds it back. The spec stage took 1325 s in the run above and 1293 s in
-  the release run (`doc/release.md`), against 1331 s before.
-- The drawn cells' configurations run niced beside it.
-
-Looser simulator tolerances were tried on the ripple deck at tt and left
-out: reltol = 1e-3 and trtol = 50 stopped with 'timestep too small', and
-trtol = 20 saved a quarter of the time points but moved the time below ground
-by 1.5 %. The KLU solver gave no gain, because loading the device models, not
-solving the matrix, takes 84 % of the time (ngspice's rusage of a 2 us hand
-run of the tt deck at 1.6 V, extracted core).
+CI_TIME
+The CPU time of each bench, before and after the benches were shortened, is
+in `doc/cpu_time.md`.
 
 ## Ports
 
@@ -214,33 +136,29 @@ run of the tt deck at 1.6 V, extracted core).
 
 The main job runs the modulator on the 16-tone high-PAPR envelope at the
 typical corner and prints its figures (tracking error, delay and the start-up
-guards):
+guards). On a fresh clone it draws the two cells that it simulates first:
 
-    make layout
     make papr
 
-`make layout` draws the sampler and the comparator with Magic from the
-scripts in `layout/` and writes `build/layout/CELL.gds`, which every
-configuration extracts. The tests of the project's own measurements and
-generators:
+The tests of the project's own measurements and generators end with a line
+`N passed, N failed`:
 
     make test
 
-It ends with a line `N passed, N failed`. `make bench BENCH=ripple CORNER=ss_hot`
-runs any one bench at one corner, and `make signoff` runs the whole sign-off of
-the modulator. Two longer runs stay outside CI and are recorded in `doc/`:
-`make crossed` (each block's shortest bench at the four crossed corners, side
-by side; 26 minutes on 8 cores) and `make mismatch` (the sampler with 300
-seeds at every corner; 17 to 22 minutes a corner on 5 cores).
+`make bench BENCH=ripple CORNER=ss_hot` runs any one bench at one corner, and
+`make signoff` runs the whole sign-off of the modulator. `make layout` draws
+the sampler and the comparator with Magic from the scripts in `layout/` into
+`build/layout/CELL.gds`, and `make model` compiles the Verilog-A model with
+OpenVAF into `build/model/babtrack.osdi`.
 
-`make model` compiles the Verilog-A model with OpenVAF into
-`build/model/babtrack.osdi`, which the model bench loads. `make plots` runs
-the datasheet's simulations at tt into `build/plots` (about an hour on 3
-cores, with the 300 sampler seeds and the efficiency sweep) and draws the
-plots in `doc/` with gnuplot, with the layout pictures. `make two-tone` runs
-the two-tone envelope once on the transistors at tt (about 30 minutes) and
-takes its spectrum. `make datasheet` writes the datasheet's table of rows
-from the last `signoff run` of the three configurations.
+Longer runs stay outside CI and are recorded in `doc/`: `make crossed` (each
+block's shortest bench at the crossed corners), `make mismatch` (the sampler
+with 300 seeds at every corner), `make model-corners` (model against
+transistors at every corner), `make two-tone` (the two-tone envelope on the
+transistors at tt) and `make plots` (the datasheet's simulations at tt and
+their gnuplot pictures). `make datasheet` writes the tables of rows from the
+last `signoff run` of the three configurations, and the model table from the
+last `make model-corners`.
 
 ## Tools
 
@@ -261,14 +179,15 @@ does not use.
 
 `.ci/run` installs the Debian packages, rebuilds the generated envelope,
 compiles the model, draws the two cells, runs `make test` and then `signoff run` on every configuration
-in `signoff/`, prints `signoff/pending`, and fails on `SIGNOFF FAIL` or
-`SIGNOFF ERROR`.
+in `signoff/`, one simulation a core, prints `signoff/pending`, and fails on
+`SIGNOFF FAIL` or `SIGNOFF ERROR`. Its last line gives its wall time and the
+user and system time of everything it ran.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one block a file, and the top level `babtrack.spice` |
+| circuits/ | one block a file, and the top level `babtrack.spice` with its decoupling |
 | benches/ | the ngspice decks, the board file and the shared measure sections; `model/` holds the model bench's block decks |
 | layout/ | Magic Tcl scripts of the drawn sampler and comparator |
 | model/ | the cycle-averaged Verilog-A model |
@@ -276,4 +195,4 @@ in `signoff/`, prints `signoff/pending`, and fails on `SIGNOFF FAIL` or
 | signoff/ | the configurations, the copied locked limits and the pending list |
 | corners/ | the crossed-corner configuration, run outside CI |
 | tests/ | unit tests, `cases/` (our own inputs), `faults/` (planted faults) |
-| doc/ | datasheet and its plots, model, design review, design notes, crossed corners, two-tone spectrum, layout pictures |
+| doc/ | datasheet and its plots, model, design review, design notes (grounds, bench start, CPU time, ripple, crossed corners, two-tone spectrum), layout pictures |
