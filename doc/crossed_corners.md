@@ -144,3 +144,15 @@ of amplifier current, so crossed_ff_hot_low_bandwidth left signoff/pending.
 The 10 kHz reference of the bandwidth measure no longer sits on the resonance's
 skirt, so the bandwidth at tt reads 155.4 MHz against 145 MHz before (same
 bench, schematic amplifier). The whole `make crossed` was not run again.
+
+## Standby at the fast, hot crossing
+
+`make crossed` now also holds ff_hot_high (ff devices, 85 C, 3.6 V, typical
+passives), the worst case for leakage, and runs the standby bench at every
+crossing. The standby current there was 0.31 uA with en low since power-up,
+against the 10 uA of the standby_current row at the locked corners, and it
+moved 0.26 % between its two readings 1 us apart (`signoff sim
+corners/crossed.toml standby --corner ff_hot_high --at awake=0`, extracted
+sampler and comparator, commit 25201de). Almost all of it is the PMOS switch's
+leakage. The wake-up runs and the rest of `make crossed` were not run at the
+new crossing.

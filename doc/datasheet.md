@@ -62,6 +62,30 @@ output needs no capacitor of its own. A lighter load than 25 ohm is stable
 down to 20 pF alone at zero amplifier current, but not while the amplifier
 carries 30 mA into 20 pF alone (see the open items).
 
+## Standby
+
+en low stops every bias current in the IP. The bias cell buffers en with two
+inverters and gives en_b to the amplifier and the comparator. In standby the
+amplifier holds its output gates and its class-AB control gates off, the
+comparator holds isense at avdd and pwm low, so the NMOS switch holds sw at
+vss, and an NMOS of about 25 ohm (24 ohm at ss_hot) discharges out to vss. The
+sampler and the switching stage turn off with their bias and gates. en is an
+avdd-domain CMOS input and drives MOS gates only.
+
+STANDBY_TABLE
+
+The model does not model standby.
+
+## Grounds and decoupling
+
+vss and pvss are separate pins and are joined on the board. The switching
+stage's current returns through pvss alone, and the IP decouples pvdd to pvss
+with 300 pF beside the switches and avdd to vss with 100 pF, both thick-oxide
+MOS capacitors (about 0.09 mm2 of gate). With two bond wires of 1 nH on each
+of avdd, pvdd, vss and pvss, the output ripple at 1.6 V stays below 60 mV
+(row ripple_bond_wires, tt and ff_cold). The pads' bounce is given in
+grounds.md.
+
 ## Performance
 
 Every row of the specification and of the project's own rows is listed
@@ -222,9 +246,12 @@ The open items are listed in signoff/pending, which CI prints.
 - sampler_step_overshoot: missed at every corner (worst in the table above)
   after three recorded compensation attempts. The next attempt is a change of
   the drain-hold loops' topology.
+- wake_time: missed at ss_hot, 2.4 V and 25 ohm after three recorded
+  attempts. The output reaches the envelope about 0.12 us after en rises, but
+  the steady ripple's troughs leave the 32 mV band that the row reads on the
+  instantaneous output.
 - Crossed corners (crossed_corners.md): at ff devices with wcs passives the
-  switching frequency reaches 21.8 MHz at 1.6 V against 20 MHz, and at ff,
-  85 C and 3.0 V the bandwidth reads 0.104 MHz because of the .ac fixture's
-  resonance near 107 kHz.
+  switching frequency reaches 21.8 MHz at 1.6 V against 20 MHz.
+- The amplifier, the switching stage and the bias cell are not drawn yet.
 - The stretch row phase_margin_light_load_30ma is missed (20 pF alone with
   30 mA in the amplifier).
