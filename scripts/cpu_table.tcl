@@ -1,6 +1,5 @@
 # CPU time of the sign-off, bench by bench, outside CI.
 # Usage: tclsh scripts/cpu_table.tcl OUT JOBS CONFIG:BENCH|CONFIG:@CHECKS ...
-#    or: tclsh scripts/cpu_table.tcl -elapsed SIGNOFF_FOLDER
 # Each item is run alone under GNU time, so its user and system time hold every
 # simulation it started. CONFIG:BENCH is `signoff sim CONFIG BENCH` at every corner,
 # CONFIG:@faults (or any other checks) is `signoff run CONFIG --only faults`.
@@ -32,41 +31,6 @@ proc cputable::count_runs {folder} {
         }
     }
     return $count
-}
-
-# Wall seconds of every ngspice run under a sign-off folder, bench by bench, from the
-# "Total elapsed time" line of each log in spec/BENCH/CASE. With one simulation a
-# core and nothing else running, a run's wall time is its CPU time.
-proc cputable::elapsed {folder} {
-    set benches [dict create]
-    foreach case [lsort [glob -nocomplain -directory $folder -type d -- spec/*/*]] {
-        set bench [file tail [file dirname $case]]
-        set seconds 0.0
-        set found 0
-        foreach log [glob -nocomplain -directory $case -- *.log] {
-            set channel [open $log]
-            set text [read $channel]
-            close $channel
-            foreach {- value} [regexp -all -inline {Total elapsed time \(seconds\) = (\S+)} $text] {
-                if {![string is double -strict $value]} {
-                    error "cputable: not a time in $log: $value"
-                }
-                set seconds [expr {$seconds + $value}]
-                incr found
-            }
-        }
-        if {!$found} {
-            error "cputable: no elapsed time in $case"
-        }
-        dict update benches $bench entry {
-            if {![info exists entry]} {
-                set entry [dict create runs 0 seconds 0.0]
-            }
-            dict incr entry runs
-            dict set entry seconds [expr {[dict get $entry seconds] + $seconds}]
-        }
-    }
-    return $benches
 }
 
 proc cputable::row {item times runs} {
@@ -117,22 +81,6 @@ proc cputable::main {out jobs items} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[lindex $argv 0] eq "-elapsed" && [llength $argv] == 2} {
-        if {[catch {
-            set total 0.0
-            dict for {bench entry} [cputable::elapsed [lindex $argv 1]] {
-                set seconds [dict get $entry seconds]
-                puts [format "| %s | %d | %.0f | %.0f | %.1f |" $bench [dict get $entry runs] \
-                    [expr {$seconds / [dict get $entry runs]}] $seconds [expr {$seconds / 60.0}]]
-                set total [expr {$total + $seconds}]
-            }
-            puts [format "| total | | | %.0f | %.1f |" $total [expr {$total / 60.0}]]
-        } message]} {
-            puts stderr $message
-            exit 1
-        }
-        exit 0
-    }
     if {[llength $argv] < 3} {
         puts stderr "usage: tclsh scripts/cpu_table.tcl OUT JOBS CONFIG:BENCH|CONFIG:@CHECKS ..."
         exit 2

@@ -28,33 +28,3 @@ test cpu-table-5 {run folders of decks and of command benches count, others do n
 } -cleanup {
     removeDirectory cpu_case
 } -result 3
-
-proc writeLog {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
-}
-
-test cpu-table-6 {elapsed times add up by bench, over every log of a command bench's run} -setup {
-    set folder [makeDirectory elapsed_case]
-    writeLog [file join $folder spec ripple tt run.log] "Total elapsed time (seconds) = 120.5"
-    writeLog [file join $folder spec ripple ff_cold run.log] "Total elapsed time (seconds) = 80.0"
-    writeLog [file join $folder spec model tt amp_ac.log] "Total elapsed time (seconds) = 10.0"
-    writeLog [file join $folder spec model tt sine.log] "Total elapsed time (seconds) = 30.0"
-} -body {
-    set benches [cputable::elapsed $folder]
-    list [dict get $benches ripple runs] [dict get $benches ripple seconds] \
-        [dict get $benches model runs] [dict get $benches model seconds]
-} -cleanup {
-    removeDirectory elapsed_case
-} -result {2 200.5 1 40.0}
-
-test cpu-table-7 {a run folder without an elapsed time fails} -setup {
-    set folder [makeDirectory elapsed_missing]
-    writeLog [file join $folder spec ripple tt run.log] "Timestep too small"
-} -body {
-    cputable::elapsed $folder
-} -cleanup {
-    removeDirectory elapsed_missing
-} -returnCodes error -match glob -result {cputable: no elapsed time in *}
