@@ -30,7 +30,9 @@ wrdata amp_dc_transfer.dat v(envsrc) v(out) i(vamp)
 
 * OUTPUT CURRENT
 * Far enough both ways for out to leave its zero-current value by 100 mV at
-* every corner. The sink limit lies near 0.7 A at tt and 1.0 A at ff_cold.
-dc idraw -1.5 1.5 5m
+* every corner. The sink limit lies near 0.7 A at tt and 1.0 A at ff_cold. The
+* source side stops at 1.2 A: at ss_cold out has collapsed below ground there,
+* and the sweep stopped converging at 1.215 A.
+dc idraw -1.5 1.2 5m
 wrdata amp_dc_load.dat i(vamp) v(out)
 .endc

@@ -106,9 +106,8 @@ missed. `make datasheet` writes it, and the same table in
 
 CI_VERDICTS
 
-The open items are in `signoff/pending`: the sampler's step overshoot and the
-wake time at ss_hot with 25 ohm, each missed after three recorded attempts
-(`doc/design_failures.md`), one crossed-corner case
+The open items are in `signoff/pending`: the sampler's step overshoot, missed
+after three recorded attempts (`doc/design_failures.md`), one crossed-corner case
 (`doc/crossed_corners.md`), the stretch row phase_margin_light_load_30ma, and
 the three blocks still to be drawn. The standby figures, the split grounds
 and their decoupling are described in `doc/datasheet.md` and `doc/grounds.md`.

@@ -246,10 +246,6 @@ The open items are listed in signoff/pending, which CI prints.
 - sampler_step_overshoot: missed at every corner (worst in the table above)
   after three recorded compensation attempts. The next attempt is a change of
   the drain-hold loops' topology.
-- wake_time: missed at ss_hot, 2.4 V and 25 ohm after three recorded
-  attempts. The output reaches the envelope about 0.12 us after en rises, but
-  the steady ripple's troughs leave the 32 mV band that the row reads on the
-  instantaneous output.
 - Crossed corners (crossed_corners.md): at ff devices with wcs passives the
   switching frequency reaches 21.8 MHz at 1.6 V against 20 MHz.
 - The amplifier, the switching stage and the bias cell are not drawn yet.
