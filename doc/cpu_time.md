@@ -22,14 +22,61 @@ Measured with `tclsh scripts/cpu_table.tcl build/cpu 3 ...` in a clone of
 18e4e48, the state of the last clean-clone CI before this step, with three
 simulations at a time and the sampler and comparator extracted.
 
-BASELINE_TABLE
+| Bench | Runs | User s | System s | CPU s a run | CPU min | Wall s |
+|---|---|---|---|---|---|---|
+| ripple | 13 | 4084 | 11 | 315 | 68.3 | 1748 |
+| tracking | 4 | 1950 | 6 | 489 | 32.6 | 1047 |
+| papr | 1 | 883 | 2 | 885 | 14.8 | 888 |
+| model | 4 | 2218 | 10 | 557 | 37.1 | 1079 |
+| sampler | 76 | 1101 | 8 | 15 | 18.5 | 399 |
+| sampler_step | 36 | 1725 | 7 | 48 | 28.9 | 588 |
+| quiescent | 1 | 66 | 1 | 67 | 1.1 | 67 |
+| linear_ac | 4 | 6 | 0 | 2 | 0.1 | 4 |
+| stability | 60 | 53 | 3 | 1 | 0.9 | 20 |
+| startup | 8 | 14 | 1 | 2 | 0.2 | 6 |
+| spec stage of signoff/babtrack.toml | 208 | | | | 202.5 | |
+
+The whole circuit's spec stage alone took 202.5 core-minutes, more than the
+200 of the bar. The model bench's four runs each held a transistor sine of
+2.6 us beside its block runs. The planted faults, the sampler's and the
+comparator's own configurations, DRC, LVS and the build were not measured
+here: `signoff run --only faults` first runs the clean rows again, which mixes
+the two, and that run was stopped. The CI run of 18e4e48 took 2459 s on 8
+cores, about 320 core-minutes at most with every core busy.
 
 ## After
 
 The whole `.ci/run` of the clean-clone run named in the README, from its own
 last line, and the share of each bench from the same tree.
 
-AFTER_TABLE
+CI_TOTAL
+
+The split by bench below was not measured whole for this tree. It scales each
+bench's total above by the CPU time of one run at tt before and after its
+change, measured one run at a time on this machine (doc/bench_start.md), and
+adds the new benches from runs of their own. It is an estimate, and the
+measured total above is the binding figure.
+
+| Bench | Runs | CPU s a run at tt, before | after | CPU min, estimate |
+|---|---|---|---|---|
+| ripple | 13 | 232 | 168 | 49.5 |
+| tracking | 4 | 256 | 209 | 26.6 |
+| papr | 1 | 505 | 430 | 12.6 |
+| model | 4 | 315 | 259 at tt, about 95 elsewhere | 9.1 |
+| sampler | 76 | 7.8 | 5.3 | 12.6 |
+| sampler_step | 36 | 17.6 | 8.3 | 13.6 |
+| quiescent | 1 | 25.5 | 12.4 | 0.5 |
+| linear_ac, stability, startup | 72 | | unchanged | 1.2 |
+| standby, en low | 4 | | 27 | 1.8 |
+| standby, wake-up and sleep | 8 | | about 120 | 16 |
+| ripple_bond_wires | 2 | | about 170 | 5.7 |
+| spec stage of signoff/babtrack.toml | 222 | | | about 149 |
+
+The faults add their rows' runs again at every corner: four ripple runs for
+one_sided_hysteresis, four model runs for comparator_bias_doubled and four
+standby current runs for standby_class_ab_unclamped, about 22 core-minutes.
+The sampler's own configuration (60 runs), the comparator's, DRC, LVS and
+the build take the rest.
 
 ## What changed
 

@@ -27,13 +27,13 @@ sampler and less than the output snubber's MIM (0.14 mm2).
 At each switching edge the coil current moves from one switch to the other,
 and the gate drivers charge the power gates. Behind bond wires that step
 rings the pads at about I sqrt(L/C), so the capacitor from pvdd to pvss was
-sized from runs of the bond-wire bench at tt, 1.6 V, each on one netlist that
-differed only in the capacitor:
+sized from runs of the bond-wire bench at tt and 1.6 V, with a supply ramp of
+1 us from zero, on copies of the tree with the capacitors added by hand:
 
 | pvdd to pvss | pvss bounce | output ripple | Run |
 |---|---|---|---|
-| none | 237 mV pp | 41.0 mV | schematic with the ground split, commit 96976eb |
-| 300 pF | 118 mV pp | 40.1 mV | extracted sampler and comparator, 100 pF on avdd |
+| none | 237 mV pp | 41.0 mV | commit 96976eb, every block on its schematic, no decoupling |
+| 300 pF | 118 mV pp | 40.1 mV | commit deafa7d, extracted sampler and comparator, 100 pF on avdd |
 | 1 nF | 59 mV pp | 39.5 mV | as above |
 
 The output ripple barely moves, because the switches' current no longer
@@ -55,10 +55,14 @@ It prints the output ripple, which the project row ripple_bond_wires holds to
 60 mV at tt and ff_cold, and the peak-to-peak bounce of each pad against its
 plane.
 
-| Corner | Ripple | vss bounce | pvss bounce | avdd bounce | pvdd bounce | Run |
-|---|---|---|---|---|---|---|
-| tt | 38.5 mV | 7.3 mV | 120 mV | | | signoff sim, extracted sampler and comparator, commit c3d3ac3 with the coil started at zero |
-| ff_cold | 42.5 mV | 9.7 mV | 104 mV | 9.6 mV | 104 mV | signoff sim, extracted sampler and comparator, commit 4a921bb (supply ramp of 1 us from zero) |
+| Corner | Ripple | vss bounce | pvss bounce | avdd bounce | pvdd bounce |
+|---|---|---|---|---|---|
+| tt | 40.4 mV | 7.1 mV | 121 mV | 6.4 mV | 121 mV |
+| ff_cold | 42.1 mV | 9.6 mV | 104 mV | 9.4 mV | 105 mV |
+
+These come from the clean-clone CI run named in the README (commit 44097bd,
+extracted sampler and comparator). Without bond wires the ripple at 1.6 V in
+the same run is given by the ripple row.
 
 The other three blocks are still schematics with estimated wire loads, and
 the wires' resistance inside the IP is not simulated.
