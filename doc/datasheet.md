@@ -162,11 +162,17 @@ signoff/pending.
 
 ### Model against transistors
 
-The model bench runs the cycle-averaged model (model.md) and the transistors
-on one period of the 2 MHz sine at each corner, with the model's parameters
-taken from block runs at that corner. model_agreement, the model's error less
-the transistors', is locked at tt only. Figures from the same run, written by
-`make datasheet` from the model bench's output at each corner. The
+The model bench runs the cycle-averaged model (model.md) on the 2 MHz sine at
+each corner, with the model's parameters taken from block runs at that
+corner, and the transistors on one period of the same sine at tt, where
+model_agreement, the model's error less the transistors', is locked.
+`make model-corners` runs the transistors at every corner, and `make
+datasheet` writes the table below from it. The table below is still the one
+of the CI run of c26a887 (sampler and comparator extracted, before standby,
+the split grounds and the shorter benches), because `make model-corners` was
+not run on this tree. The agreement at tt in the latest CI run is in the
+table of rows above, and doc/model.md gives `make model-corners` on the
+schematic of commit 9b731ae. The
 transistors' switching frequency at 0.8 and 2.4 V here is the inverse of the
 one period that holds the sine's lowest or highest point, so it scatters. The
 ripple bench's steady figures are steadier (tt: 12.6 MHz at 0.8 V, 11.1 MHz at
