@@ -49,7 +49,13 @@ cores, about 320 core-minutes at most with every core busy.
 The whole `.ci/run` of the clean-clone run named in the README, from its own
 last line, and the share of each bench from the same tree.
 
-CI_TOTAL
+The clean-clone run of commit 44097bd took 282 core-minutes (16,860 s user
+and 79 s system) and 2955 s of wall time on 8 cores. That is over the bar of
+200 core-minutes. Its spec stage alone (1564 s of wall time on 8 cores) and
+its faults (1029 s) each kept every core busy, so the split below, an
+estimate of about 170 core-minutes with the faults, is about 110
+core-minutes short of what was measured, and must be measured bench by bench
+before the next step is budgeted from it.
 
 The split by bench below was not measured whole for this tree. It scales each
 bench's total above by the CPU time of one run at tt before and after its
