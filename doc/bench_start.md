@@ -136,6 +136,13 @@ phase. The new start lands at another point of this drift, not in another
 state of the loop. Note that ss_cold, not ss_hot (0.647 %), is now the worst
 corner of tracking_error, 1.5 % above the README's worst.
 
+Both planted faults are still caught with the new decks, on copies of
+0610703 with each patch applied and the blocks on their schematics.
+one_sided_hysteresis fails switcher_share at every corner (92.66 % at tt,
+91.31 % at ss_hot, 92.81 % at ff_cold, 93.16 % at ss_cold; the README gives
+91.3 % at ss_hot). comparator_bias_doubled fails model_switching_frequency_top
+at ss_hot with 4.367 MHz (4.34 MHz in the README).
+
 The model bench is compared in doc/model.md.
 
 Runs, all in build/runs of the bench worktree:
@@ -145,7 +152,9 @@ Runs, all in build/runs of the bench worktree:
 - new whole-circuit decks: `new_tt`, `new_corners` and `new_papr` (2746631),
   `new_tracking_ss_cold` (9b731ae);
 - new sampler decks: `new_sampler2` and `new_samples2` (46ed530);
-- model: `model_corners` (make model-corners at 9b731ae).
+- model: `model_corners` (make model-corners at 9b731ae);
+- faults: `fault_osh_tt`, `fault_osh_ss` (ss_cold, ss_hot), `fault_osh_ff`
+  and `fault_cbd`.
 
 The new whole-circuit runs still carried the .ic values on env and xamp.zn
 that 9b731ae removed. Those values have no effect, and the iteration counts
