@@ -72,7 +72,20 @@ vss, and an NMOS of about 25 ohm (24 ohm at ss_hot) discharges out to vss. The
 sampler and the switching stage turn off with their bias and gates. en is an
 avdd-domain CMOS input and drives MOS gates only.
 
-STANDBY_TABLE
+| Figure | Worst over the corners | Bar |
+|---|---|---|
+| standby current, avdd and pvdd, en low | 0.030 uA (ff_cold) | at most 10 uA |
+| drift of that current over 1 us | 3.2 % (ss_cold) | at most 5 % |
+| wake time, en to out within 32 mV of 2.4 V | 0.94 us (ss_hot, 25 ohm; the wake-up itself takes 0.12 us, the rest is the steady ripple's trough) | at most 2 us |
+| wake overshoot above the envelope | 158.4 mV (ff_cold, 20 pF alone) | at most 160 mV |
+| sleep time, en to out below 50 mV | 0.61 us (ff_cold, 25 ohm) | at most 1 us |
+| lowest out after en falls | -100.5 mV (ss_cold, 20 pF alone) | at least -0.3 V |
+| shoot-through during wake-up and sleep | 0.003 mA (tt, 20 pF alone) | at most 1 mA |
+
+Figures from the standby bench in the clean-clone CI run of 44097bd
+(extracted sampler and comparator), at an envelope of 2.4 V with 25 ohm and
+20 pF and with 20 pF alone. At ff, 85 C and 3.6 V, a crossing outside the
+locked corners, the standby current was 0.31 uA (doc/crossed_corners.md).
 
 The model does not model standby.
 
