@@ -36,14 +36,24 @@ build/model/babtrack.osdi: model/babtrack.va
 
 # LAYOUT
 # Each script draws its cell from scratch in a folder of its own, where Magic
-# leaves its .mag files, and writes CELL.gds there.
-layout: $(DRAWN:%=build/layout/%.gds)
+# leaves its .mag files, and writes CELL.gds there. The sign-off simulates the
+# project's own extraction of each drawn cell (build/merged/CELL.spice): Magic's
+# hierarchical netlist with the fingers of each generated transistor merged into
+# one device, as the schematic draws it (scripts/merge_fingers.tcl).
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/merged/%.spice)
 
 build/layout/%.gds: layout/%.tcl
 	rm -rf build/layout/$* $@
 	mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null
 	cp build/layout/$*/$*.gds $@
+
+build/merged/%.spice: build/layout/%.gds layout/extract.tcl scripts/merge_fingers.tcl circuits/%.spice
+	rm -rf build/merged/$* $@
+	mkdir -p build/merged/$*
+	cd build/merged/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl </dev/null
+	$(TCLSH) scripts/merge_fingers.tcl build/merged/$*/$*.spice circuits/$*.spice $* > $@.part
+	mv $@.part $@
 
 # Pictures of the drawn cells for doc/, rendered by KLayout with the kit's colours
 plots: layout datasheet-plots

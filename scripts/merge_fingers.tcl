@@ -1,0 +1,326 @@
+# The project's own extracted netlist of a drawn cell, with the fingers of each
+# generated transistor merged into one device.
+# Usage: tclsh scripts/merge_fingers.tcl HIER.spice SCHEMATIC.spice CELL > OUT.spice
+#
+# HIER.spice is Magic's hierarchical extraction (layout/extract.tcl), where each
+# generated device is a subcell named after its schematic instance. Magic draws a
+# transistor of ng fingers as ng devices, and each costs the whole circuit's runs a
+# PSP evaluation. Where the schematic has one instance of that name with as many
+# fingers, the fingers become one device in the schematic's own form (total w, ng)
+# with the extracted junction areas and perimeters summed, so that it keeps one
+# mismatch draw as the schematic's instance has. Where the schematic draws the
+# fingers as instances of their own (the sampler's replicas), each finger stays a
+# device. Transistors with all four terminals on one net (dummies) are left out, as
+# LVS leaves them out. Every transistor gets pre_layout=0, as in signoff's own
+# extraction: the kit then leaves out the overlap and fringe capacitance that the
+# extracted capacitors already hold. Every capacitance is kept, moved onto the
+# parent's nets, and capacitors between the same two nets are summed.
+
+namespace eval merge {}
+
+# SPICE value with a scale suffix, as Magic writes it, to a number
+proc merge::number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12 a 1e-18}
+    if {[regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkgta])?$} $text -> mantissa suffix]} {
+        if {![string is double -strict $mantissa]} {error "merge: not a number: $text"}
+        if {$suffix eq ""} {return $mantissa}
+        return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
+    }
+    error "merge: not a number: $text"
+}
+
+proc merge::format_value {value} {
+    return [format %.6g $value]
+}
+
+# Lines of a SPICE file, continuations joined, comments dropped
+proc merge::lines {text} {
+    set out {}
+    foreach raw [split $text \n] {
+        set line [string trim $raw]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {[llength $out] == 0} {error "merge: continuation with nothing before it"}
+            lset out end "[lindex $out end] [string range $line 1 end]"
+        } else {
+            lappend out $line
+        }
+    }
+    return $out
+}
+
+# Subcircuits of a netlist: name -> {ports {...} elements {...}}, names in lower case
+proc merge::subcircuits {text} {
+    set cells [dict create]
+    set current ""
+    foreach line [merge::lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            if {$current ne ""} {error "merge: .subckt inside $current"}
+            set current [string tolower [lindex $words 1]]
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] >= 0} break
+                lappend ports $word
+            }
+            dict set cells $current [dict create ports $ports elements {}]
+        } elseif {$head eq ".ends"} {
+            if {$current eq ""} {error "merge: .ends with no .subckt"}
+            set current ""
+        } elseif {[string index $head 0] eq "."} {
+            continue
+        } else {
+            if {$current eq ""} {error "merge: element outside a subcircuit: $line"}
+            dict with cells $current {lappend elements $words}
+        }
+    }
+    if {$current ne ""} {error "merge: $current has no .ends"}
+    return $cells
+}
+
+# A net of the extraction as a node name: Magic's hierarchical names hold /
+proc merge::node {net} {
+    return [string map {/ _} $net]
+}
+
+# Key=value words of an element to a dict, and the words before them
+proc merge::split_params {words} {
+    set plain {}
+    set params [dict create]
+    foreach word $words {
+        if {[regexp {^([^=]+)=(.+)$} $word -> key value]} {
+            dict set params [string tolower $key] $value
+        } else {
+            lappend plain $word
+        }
+    }
+    return [list $plain $params]
+}
+
+# Flatten CELL of CELLS into primitive elements, each tagged with the top-level
+# instance that holds it. MAP takes the cell's ports to nodes of the top.
+proc merge::flatten {cells cell map prefix owner} {
+    set found {}
+    set ports [dict get $cells $cell ports]
+    foreach element [dict get $cells $cell elements] {
+        lassign [merge::split_params $element] plain params
+        set name [lindex $plain 0]
+        set kind [string tolower [string index $name 0]]
+        if {$kind eq "x"} {
+            set model [string tolower [lindex $plain end]]
+            set nets [lrange $plain 1 end-1]
+        } elseif {$kind eq "c" || $kind eq "r"} {
+            set model ""
+            set nets [lrange $plain 1 2]
+            if {[llength $plain] != 4} {error "merge: not a two-terminal element: $element"}
+            dict set params value [merge::number [lindex $plain 3]]
+        } else {
+            error "merge: element of unknown kind: $element"
+        }
+        set nodes {}
+        foreach net $nets {
+            if {[dict exists $map $net]} {
+                lappend nodes [dict get $map $net]
+            } else {
+                lappend nodes [merge::node $prefix$net]
+            }
+        }
+        if {$kind eq "x" && [dict exists $cells $model]} {
+            set inner [dict get $cells $model ports]
+            if {[llength $inner] != [llength $nodes]} {
+                error "merge: $name has [llength $nodes] nets and $model has [llength $inner] ports"
+            }
+            set child [dict create]
+            foreach port $inner node $nodes {dict set child $port $node}
+            set here [expr {$owner eq "" ? [string range $name 1 end] : $owner}]
+            lappend found {*}[merge::flatten $cells $model $child "$prefix[string range $name 1 end]/" $here]
+        } else {
+            set here [expr {$owner eq "" ? [string range $name 1 end] : $owner}]
+            lappend found [dict create kind $kind name $name model $model nodes $nodes params $params owner $here]
+        }
+    }
+    return $found
+}
+
+# Instances of the schematic's CELL: lower-case name -> {model ng}, and its ports
+proc merge::schematic {text cell} {
+    set cells [merge::subcircuits $text]
+    if {![dict exists $cells $cell]} {error "merge: no .subckt $cell in the schematic"}
+    set instances [dict create]
+    foreach element [dict get $cells $cell elements] {
+        lassign [merge::split_params $element] plain params
+        set name [string tolower [lindex $plain 0]]
+        if {[string index $name 0] ne "x"} continue
+        set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
+        dict set instances $name [dict create model [string tolower [lindex $plain end]] ng $ng]
+    }
+    return [list [dict get $cells $cell ports] $instances]
+}
+
+proc merge::is_mos {model} {
+    return [regexp {^sg13_(hv|lv)_(nmos|pmos)$} $model]
+}
+
+# The fingers of one instance as one device in the schematic's form
+proc merge::merge_fingers {owner fingers} {
+    set first [lindex $fingers 0]
+    lassign [dict get $first nodes] drain gate source bulk
+    set model [dict get $first model]
+    set l [merge::number [dict get $first params l]]
+    set total [dict create w 0.0 ad 0.0 as 0.0 pd 0.0 ps 0.0]
+    foreach finger $fingers {
+        lassign [dict get $finger nodes] d g s b
+        set params [dict get $finger params]
+        foreach key {w l ad as pd ps} {
+            if {![dict exists $params $key]} {error "merge: a finger of $owner has no $key"}
+        }
+        if {[dict get $finger model] ne $model || $g ne $gate || $b ne $bulk
+                || abs([merge::number [dict get $params l]] - $l) > 1e-12} {
+            error "merge: the fingers of $owner are not one device"
+        }
+        if {$d eq $drain && $s eq $source} {
+            set swap 0
+        } elseif {$d eq $source && $s eq $drain} {
+            set swap 1
+        } else {
+            error "merge: the fingers of $owner are not in parallel"
+        }
+        dict set total w [expr {[dict get $total w] + [merge::number [dict get $params w]]}]
+        # a finger turned round has its drain on the device's source
+        set from [expr {$swap ? {ad as as ad pd ps ps pd} : {ad ad as as pd pd ps ps}}]
+        foreach {key source_key} $from {
+            dict set total $key [expr {[dict get $total $key] + [merge::number [dict get $params $source_key]]}]
+        }
+    }
+    set words [list X$owner $drain $gate $source $bulk $model]
+    lappend words "w=[merge::format_value [dict get $total w]]" "l=[merge::format_value $l]" "ng=[llength $fingers]"
+    foreach key {ad as pd ps} {
+        lappend words "$key=[merge::format_value [dict get $total $key]]"
+    }
+    lappend words pre_layout=0
+    return [join $words]
+}
+
+proc merge::device_line {element name} {
+    set words [list $name {*}[dict get $element nodes] [dict get $element model]]
+    set params [dict get $element params]
+    if {[merge::is_mos [dict get $element model]]} {dict set params pre_layout 0}
+    dict for {key value} $params {
+        lappend words $key=$value
+    }
+    return [join $words]
+}
+
+proc merge::main {hierText schematicText cell} {
+    set cell [string tolower $cell]
+    set cells [merge::subcircuits $hierText]
+    if {![dict exists $cells $cell]} {error "merge: no .subckt $cell in the extraction"}
+    lassign [merge::schematic $schematicText $cell] ports instances
+
+    set top [dict get $cells $cell ports]
+    foreach port $ports {
+        if {[lsearch -exact $top $port] < 0} {error "merge: port $port of the schematic is not a port of the extraction"}
+    }
+    set map [dict create]
+    foreach port $top {dict set map $port [merge::node $port]}
+    set elements [merge::flatten $cells $cell $map "" ""]
+
+    # transistors by the instance that holds them, in the order met
+    set owners {}
+    set groups [dict create]
+    set others {}
+    set caps [dict create]
+    set dropped 0
+    foreach element $elements {
+        set kind [dict get $element kind]
+        if {$kind eq "c"} {
+            lassign [dict get $element nodes] a b
+            if {$a eq $b} continue
+            set pair [lsort [list $a $b]]
+            set value [dict get $element params value]
+            if {[dict exists $caps $pair]} {set value [expr {[dict get $caps $pair] + $value}]}
+            dict set caps $pair $value
+        } elseif {$kind eq "x" && [merge::is_mos [dict get $element model]]} {
+            if {[llength [lsort -unique [dict get $element nodes]]] == 1} {
+                incr dropped
+                continue
+            }
+            set owner [string tolower [dict get $element owner]]
+            if {![dict exists $groups $owner]} {lappend owners $owner}
+            dict lappend groups $owner $element
+        } elseif {$kind eq "r"} {
+            error "merge: a resistor in an extraction without resistance: [dict get $element name]"
+        } else {
+            lappend others $element
+        }
+    }
+
+    set lines {}
+    set merged 0
+    set kept 0
+    foreach owner $owners {
+        set fingers [dict get $groups $owner]
+        set one [dict exists $instances $owner]
+        if {$one && [dict get $instances $owner ng] != [llength $fingers]} {
+            error "merge: $owner has [llength $fingers] fingers drawn and ng=[dict get $instances $owner ng] in the schematic"
+        }
+        if {$one} {
+            lappend lines [merge::merge_fingers $owner $fingers]
+            incr merged
+        } else {
+            set k 0
+            foreach finger $fingers {
+                lappend lines [merge::device_line $finger X${owner}_[incr k]]
+                incr kept
+            }
+        }
+    }
+    set others_of [dict create]
+    foreach element $others {
+        dict lappend others_of [string tolower [dict get $element owner]] $element
+    }
+    dict for {owner list} $others_of {
+        if {[llength $list] == 1} {
+            lappend lines [merge::device_line [lindex $list 0] X$owner]
+        } else {
+            set k 0
+            foreach element $list {
+                lappend lines [merge::device_line $element X${owner}_[incr k]]
+            }
+        }
+    }
+    set index 0
+    foreach pair [lsort [dict keys $caps]] {
+        lassign $pair a b
+        lappend lines "C[incr index] $a $b [merge::format_value [dict get $caps $pair]]"
+    }
+
+    set out [list "* $cell: extracted by Magic (layout/extract.tcl), fingers merged by scripts/merge_fingers.tcl." \
+        "* Generated; do not edit. $merged transistors merged from their fingers, $kept fingers kept as devices of" \
+        "* their own, [llength $others] other devices, $dropped dummies left out, $index capacitors." \
+        ".subckt $cell [join $ports]"]
+    lappend out {*}$lines .ends
+    return [join $out \n]
+}
+
+proc merge::read_file {path} {
+    if {![file readable $path]} {error "merge: cannot read $path"}
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "merge_fingers.tcl"} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh scripts/merge_fingers.tcl HIER.spice SCHEMATIC.spice CELL"
+        exit 2
+    }
+    lassign $argv hier schematic cell
+    if {[catch {merge::main [merge::read_file $hier] [merge::read_file $schematic] $cell} result]} {
+        puts stderr $result
+        exit 1
+    }
+    puts $result
+}
