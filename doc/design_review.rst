@@ -331,8 +331,12 @@ ground renamed, before any fix.
        budget is kept from it. Whole-circuit and sampler runs start near
        their operating point, the model bench runs the transistors' sine at
        tt only, and the standby current comes from a run that never switches.
+       The drawn cells are simulated from the project's own extraction, with
+       each transistor's fingers merged as the schematic draws it, which
+       takes the whole circuit from 389 devices to 226 (doc/extraction.md).
        Bar 200 core-minutes, aim 150.
-     - Now: .ci/run prints its wall and CPU time; doc/cpu_time.md.
+     - Now: .ci/run prints its wall and CPU time and the time of every
+       bench from its run folders; doc/cpu_time.md.
    * - W4
      - Capacitance-only extraction shows no wire resistance, and the
        replicas share their source nets with the output pair. At 30 mA each

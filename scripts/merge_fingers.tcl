@@ -14,7 +14,9 @@
 # LVS leaves them out. Every transistor gets pre_layout=0, as in signoff's own
 # extraction: the kit then leaves out the overlap and fringe capacitance that the
 # extracted capacitors already hold. Every capacitance is kept, moved onto the
-# parent's nets, and capacitors between the same two nets are summed.
+# parent's nets, and capacitors between the same two nets are summed. A net that
+# only capacitors reach is folded into its neighbours (merge::eliminate), since it
+# has no DC path and leaves the matrix singular.
 
 namespace eval merge {}
 
@@ -212,6 +214,52 @@ proc merge::device_line {element name} {
     return [join $words]
 }
 
+# Nets that only capacitors reach (the body of a poly resistor's block layer,
+# say) float at DC and leave the matrix singular. Each is removed by the
+# star-mesh transform, exact for capacitors: caps C_i from the net to nets n_i
+# become C_i C_j / sum(C) between each pair n_i, n_j. FIXED are the nets that a
+# device or a port holds. Returns the new caps and the count of nets removed.
+proc merge::eliminate {caps fixed} {
+    set removed 0
+    while 1 {
+        set floating ""
+        dict for {pair value} $caps {
+            foreach net $pair {
+                if {![dict exists $fixed $net] && $net ne "0"} {
+                    set floating $net
+                    break
+                }
+            }
+            if {$floating ne ""} break
+        }
+        if {$floating eq ""} break
+        set star [dict create]
+        set sum 0.0
+        foreach pair [dict keys $caps] {
+            set at [lsearch -exact $pair $floating]
+            if {$at < 0} continue
+            set other [lindex $pair [expr {1 - $at}]]
+            set value [dict get $caps $pair]
+            dict unset caps $pair
+            dict set star $other [expr {([dict exists $star $other] ? [dict get $star $other] : 0.0) + $value}]
+            set sum [expr {$sum + $value}]
+        }
+        set nets [dict keys $star]
+        for {set i 0} {$i < [llength $nets]} {incr i} {
+            for {set j [expr {$i + 1}]} {$j < [llength $nets]} {incr j} {
+                set a [lindex $nets $i]
+                set b [lindex $nets $j]
+                set value [expr {[dict get $star $a] * [dict get $star $b] / $sum}]
+                set pair [lsort [list $a $b]]
+                if {[dict exists $caps $pair]} {set value [expr {[dict get $caps $pair] + $value}]}
+                dict set caps $pair $value
+            }
+        }
+        incr removed
+    }
+    return [list $caps $removed]
+}
+
 proc merge::main {hierText schematicText cell} {
     set cell [string tolower $cell]
     set cells [merge::subcircuits $hierText]
@@ -290,6 +338,16 @@ proc merge::main {hierText schematicText cell} {
             }
         }
     }
+    set fixed [dict create]
+    foreach port $ports {dict set fixed [merge::node $port] 1}
+    foreach line $lines {
+        set words [split $line]
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} break
+            dict set fixed $word 1
+        }
+    }
+    lassign [merge::eliminate $caps $fixed] caps floating
     set index 0
     foreach pair [lsort [dict keys $caps]] {
         lassign $pair a b
@@ -298,7 +356,8 @@ proc merge::main {hierText schematicText cell} {
 
     set out [list "* $cell: extracted by Magic (layout/extract.tcl), fingers merged by scripts/merge_fingers.tcl." \
         "* Generated; do not edit. $merged transistors merged from their fingers, $kept fingers kept as devices of" \
-        "* their own, [llength $others] other devices, $dropped dummies left out, $index capacitors." \
+        "* their own, [llength $others] other devices, $dropped dummies left out, $index capacitors," \
+        "* $floating nets that only capacitors reached folded into their neighbours." \
         ".subckt $cell [join $ports]"]
     lappend out {*}$lines .ends
     return [join $out \n]

@@ -85,3 +85,15 @@ test merge-fingers-12 {scale suffixes as Magic writes them} -body {
     list [near [merge::number 0.2844m] 284.4e-6 1e-12] [near [merge::number 3.4p] 3.4e-12 1e-20] \
         [near [merge::number 12f] 12e-15 1e-22] [near [merge::number 2meg] 2e6 1e-6]
 } -result {ok ok ok ok}
+
+test merge-fingers-13 {nets that only capacitors reach fold into their neighbours, chains too} -body {
+    set netlist [merge::main [merge_case merge_fingers_floating.spice] [merge_case merge_fingers_floating_schematic.spice] tiny]
+    set caps [dict create]
+    foreach line [split $netlist \n] {
+        if {[string match C* $line]} {dict set caps [lrange $line 1 2] [lindex $line 3]}
+    }
+    # f1: 2 fF to out and vss, 1 fF to bias, 5 fF in all: out-vss 0.8 fF, out-bias and
+    # bias-vss 0.4 fF. g1 then g2: out-g2 0.5 fF, then out-vss 0.5 x 1 / 1.5 = 0.333 fF.
+    list [near [dict get $caps {out vss}] 1.13333e-15 1e-19] [near [dict get $caps {bias out}] 0.4e-15 1e-19] \
+        [near [dict get $caps {bias vss}] 0.4e-15 1e-19] [dict size $caps]
+} -result {ok ok ok 3}
