@@ -8,19 +8,98 @@ both its wall time and its CPU time at the end.
 
 ## How it is measured
 
-`scripts/cpu_table.tcl` runs one bench at a time, `signoff sim CONFIG BENCH` at
-every corner of its rows, or one group of checks, `signoff run CONFIG --only
-CHECKS`, under GNU time, and reads the user and system time of the command and
-every simulation it started. A run is one simulation folder (one corner, level
-and seed). Other work shared the machine, which moves wall time but barely
-moves CPU time. The total of `.ci/run` comes from the shell's `times` at its
-end, which counts every process that it waited for.
+- The total is the shell's `times` at the end of `.ci/run`, which counts every
+  process that the script waited for.
+- The time of each bench comes from the run folders that signoff leaves, one
+  folder a simulation (`scripts/run_times.tcl`, printed by `.ci/run`). A deck's
+  run starts when signoff writes run.sp and ends with the last line of run.log;
+  a command bench (the model) starts with command.log.cmd and ends with its
+  newest file. Each run is one single-threaded ngspice, so with one run a core
+  and nothing else on the machine its wall time is its CPU time. Eight copies
+  of the ripple run at tt side by side took 292.8 s of wall and 291.5 s of user
+  time each, and one alone 285.3 s and 284.6 s (extracted sampler and
+  comparator before the merge, 44097bd).
+- That holds only on a quiet machine. The CI run of 44097bd shared the machine
+  with other simulations, and its folders add up to 282 core-minutes, as much
+  as its whole measured CPU time, so its per-run times are stretched by the
+  sharing and are not used below.
+- `scripts/cpu_table.tcl` measures one bench, `signoff sim CONFIG BENCH` at
+  every corner of its rows, under GNU time, outside CI.
+
+## Now (7d595b8)
+
+The clean-clone run of 7d595b8 took 141 core-minutes (8,420 s user and 60 s
+system) and 1460 s of wall time on 8 cores, with nothing else running. Its
+simulations, from `.ci/run`'s own table:
+
+| Configuration | Stage | Bench | Runs | Core-minutes | Seconds a run | Longest run, s |
+|---|---|---|---|---|---|---|
+| babtrack | spec | ripple | 13 | 29.7 | 137 | 186 |
+| babtrack | spec | standby | 12 | 18.1 | 90 | 170 |
+| babtrack | fault one_sided_hysteresis | ripple | 4 | 14.2 | 212 | 260 |
+| babtrack | spec | tracking | 4 | 13.8 | 207 | 247 |
+| babtrack | spec | model | 4 | 10.3 | 155 | 264 |
+| babtrack | fault comparator_bias_doubled | model | 4 | 9.4 | 142 | 203 |
+| babtrack | spec | ripple_bond_wires | 2 | 9.2 | 276 | 281 |
+| babtrack | spec | sampler | 76 | 7.5 | 6 | 8 |
+| babtrack | spec | papr | 1 | 7.3 | 437 | 437 |
+| current_sampler | spec | sampler | 60 | 6.5 | 6 | 12 |
+| babtrack | spec | sampler_step | 36 | 6.4 | 11 | 12 |
+| current_comparator | spec | comparator | 4 | 2.6 | 39 | 42 |
+| babtrack | fault standby_class_ab_unclamped | standby | 4 | 1.6 | 23 | 24 |
+| babtrack | spec | stability | 60 | 1.3 | 1 | 5 |
+| current_comparator | fault runaway_vy_track | comparator | 1 | 0.4 | 24 | 24 |
+| babtrack | spec | quiescent | 1 | 0.3 | 19 | 19 |
+| babtrack | spec | startup | 8 | 0.3 | 2 | 3 |
+| babtrack | spec | linear_ac | 4 | 0.1 | 1 | 1 |
+| all | | | 298 | 138.9 | | |
+
+The simulations take 139 of the 141 core-minutes. The build, the layouts and
+the project's extraction, the unit tests, signoff's own extraction, DRC and
+LVS of the two drawn cells take the other two. The whole circuit's spec stage
+took 791 s of wall time and its faults 483 s.
+
+The clean-clone run before it, of 837aff4 on the same machine, took 126
+core-minutes with the same benches, but its model bench stopped early at
+ff_cold (design_failures.md, extraction). Its runs were 2 to 25 % shorter
+than those of 7d595b8 (ripple 129 s a run against 137 s, papr 350 s against
+437 s), whose only change is the folding of two capacitor-only nets in the
+sampler's netlist. Whether that change or the speed of the machine accounts
+for the difference was not measured.
+
+## What brought it down
+
+| Change | Effect |
+|---|---|
+| Whole-circuit and sampler runs start near their operating point: a 20 ns supply ramp, out and the coil current set by initial conditions, figures from 0.5 us (bench_start.md) | 15 to 53 % less CPU a run |
+| The model bench runs the transistors' sine at tt only, where model_agreement is locked; `make model-corners` runs it at every corner outside CI | about 160 s less at each of the other corners, in the spec stage and again under the model fault |
+| The standby current comes from a run with en low that never switches | about 23 s a corner |
+| The drawn cells are simulated from the project's own extraction, with each transistor's fingers merged into one device (extraction.md) | whole circuit from 389 to 226 devices, the ripple run at tt from 285 s to about 168 s |
+| One run a core, the whole circuit's configuration first | wall time only |
+
+The step added the standby bench (four current runs and eight wake-up runs),
+the bond-wire bench at two corners and the standby fault's four current
+runs, 29 core-minutes in all here.
+
+## Tried and not kept
+
+- reltol = 1e-3 (ngspice's default) in place of 1e-4. One ripple run at tt
+  took 130 s instead of 263 s with every figure within 0.2 % (body_ns within
+  2.1 %), but in the spec stage of a sign-off of 0342730 with it, 14 runs
+  stopped with "timestep too small" (tracking at tt, ripple at ff_cold and at
+  tt 2.4 V, six of the eight wake-up runs, a sampler seed and others), and so
+  did the model's transistor sine. reltol stays at 1e-4.
+- A maximum time step of 1 ns in place of 0.5 ns in the ripple deck: the same
+  CPU time (264 s against 263 s at tt), because the truncation error sets the
+  step.
+- KLU: 7 % less CPU on the ripple run at tt with identical figures. It was
+  not run on the whole sign-off, so it is not in use.
 
 ## Before (18e4e48)
 
 Measured with `tclsh scripts/cpu_table.tcl build/cpu 3 ...` in a clone of
-18e4e48, the state of the last clean-clone CI before this step, with three
-simulations at a time and the sampler and comparator extracted.
+18e4e48, the last clean-clone CI before standby, with three simulations at a
+time and the sampler and comparator on Magic's flat extraction.
 
 | Bench | Runs | User s | System s | CPU s a run | CPU min | Wall s |
 |---|---|---|---|---|---|---|
@@ -36,70 +115,14 @@ simulations at a time and the sampler and comparator extracted.
 | startup | 8 | 14 | 1 | 2 | 0.2 | 6 |
 | spec stage of signoff/babtrack.toml | 208 | | | | 202.5 | |
 
-The whole circuit's spec stage alone took 202.5 core-minutes, more than the
-200 of the bar. The model bench's four runs each held a transistor sine of
-2.6 us beside its block runs. The planted faults, the sampler's and the
-comparator's own configurations, DRC, LVS and the build were not measured
-here: `signoff run --only faults` first runs the clean rows again, which mixes
-the two, and that run was stopped. The CI run of 18e4e48 took 2459 s on 8
-cores, about 320 core-minutes at most with every core busy.
+The faults, the cells' own configurations, DRC, LVS and the build were not
+measured then. The CI run of 18e4e48 took 2459 s on 8 cores.
 
-## After
+## For the drawn blocks
 
-The whole `.ci/run` of the clean-clone run named in the README, from its own
-last line, and the share of each bench from the same tree.
-
-The clean-clone run of commit 44097bd took 282 core-minutes (16,860 s user
-and 79 s system) and 2955 s of wall time on 8 cores. That is over the bar of
-200 core-minutes. Its spec stage alone (1564 s of wall time on 8 cores) and
-its faults (1029 s) each kept every core busy, so the split below, an
-estimate of about 170 core-minutes with the faults, is about 110
-core-minutes short of what was measured, and must be measured bench by bench
-before the next step is budgeted from it.
-
-The split by bench below was not measured whole for this tree. It scales each
-bench's total above by the CPU time of one run at tt before and after its
-change, measured one run at a time on this machine (doc/bench_start.md), and
-adds the new benches from runs of their own. It is an estimate, and the
-measured total above is the binding figure.
-
-| Bench | Runs | CPU s a run at tt, before | after | CPU min, estimate |
-|---|---|---|---|---|
-| ripple | 13 | 232 | 168 | 49.5 |
-| tracking | 4 | 256 | 209 | 26.6 |
-| papr | 1 | 505 | 430 | 12.6 |
-| model | 4 | 315 | 259 at tt, about 95 elsewhere | 9.1 |
-| sampler | 76 | 7.8 | 5.3 | 12.6 |
-| sampler_step | 36 | 17.6 | 8.3 | 13.6 |
-| quiescent | 1 | 25.5 | 12.4 | 0.5 |
-| linear_ac, stability, startup | 72 | | unchanged | 1.2 |
-| standby, en low | 4 | | 27 | 1.8 |
-| standby, wake-up and sleep | 8 | | about 120 | 16 |
-| ripple_bond_wires | 2 | | about 170 | 5.7 |
-| spec stage of signoff/babtrack.toml | 222 | | | about 149 |
-
-The faults add their rows' runs again at every corner: four ripple runs for
-one_sided_hysteresis, four model runs for comparator_bias_doubled and four
-standby current runs for standby_class_ab_unclamped, about 22 core-minutes.
-The sampler's own configuration (60 runs), the comparator's, DRC, LVS and
-the build take the rest.
-
-## What changed
-
-- Whole-circuit and sampler runs start near their operating point. The
-  supplies rise in 20 ns with out and the coil current set by initial
-  conditions, and figures are read from 0.5 us (doc/bench_start.md). The
-  ripple runs went from 2.35 to 1.35 us, the tracking runs from 3.1 to 2.1 us,
-  the high-PAPR run from 4.85 to 3.85 us, the sampler runs from 2 to 0.9 us and
-  the step runs from 1.7 to 0.6 us.
-- The model bench runs the transistors' sine at tt only, where model_agreement
-  is locked. `make model-corners` compares model and transistors at every
-  corner outside CI (doc/model.md).
-- The standby bench's current runs never switch, and its wake-up runs hold en
-  high for 1 us, the part of the run that costs CPU time.
-- `.ci/run` runs one simulation a core, with the whole circuit's configuration
-  first, because it holds the longest runs.
-
-New work added runs: the standby bench (four current runs and eight wake-up
-runs), the bond-wire bench at two corners and the standby fault's four current
-runs.
+The whole circuit's netlists hold 226 devices today, against a budget of 450
+once every block is drawn. A run's CPU time follows its device count, so the
+ripple, standby, tracking and bond-wire benches and the ripple fault (85 of the
+139 core-minutes) grow with every device that the drawn amplifier, switching
+stage and bias cell add beyond their schematics. Extracted wiring capacitance
+adds nodes but few devices.

@@ -76,14 +76,15 @@ avdd-domain CMOS input and drives MOS gates only.
 |---|---|---|
 | standby current, avdd and pvdd, en low | 0.030 uA (ff_cold) | at most 10 uA |
 | drift of that current over 1 us | 3.2 % (ss_cold) | at most 5 % |
-| wake time, en to out within 32 mV of 2.4 V | 0.94 us (ss_hot, 25 ohm; the wake-up itself takes 0.12 us, the rest is the steady ripple's trough) | at most 2 us |
-| wake overshoot above the envelope | 158.4 mV (ff_cold, 20 pF alone) | at most 160 mV |
+| wake time, en to out within 32 mV of 2.4 V | 0.93 us (ss_hot, 25 ohm; the wake-up itself takes 0.12 us, the rest is the steady ripple's trough) | at most 2 us |
+| wake overshoot above the envelope | 158.7 mV (ff_cold, 20 pF alone) | at most 160 mV |
 | sleep time, en to out below 50 mV | 0.61 us (ff_cold, 25 ohm) | at most 1 us |
-| lowest out after en falls | -100.5 mV (ss_cold, 20 pF alone) | at least -0.3 V |
+| lowest out after en falls | -101.0 mV (ss_cold, 20 pF alone) | at least -0.3 V |
 | shoot-through during wake-up and sleep | 0.003 mA (tt, 20 pF alone) | at most 1 mA |
 
-Figures from the standby bench in the clean-clone CI run of 44097bd
-(extracted sampler and comparator), at an envelope of 2.4 V with 25 ohm and
+Figures from the standby bench in the clean-clone CI run of 7d595b8
+(sampler and comparator from the project's own extraction, the rest
+schematic), at an envelope of 2.4 V with 25 ohm and
 20 pF and with 20 pF alone. At ff, 85 C and 3.6 V, a crossing outside the
 locked corners, the standby current was 0.31 uA (doc/crossed_corners.md).
 
@@ -109,72 +110,73 @@ says whether a figure comes from the schematic with the drawn core (the
 sampler and comparator as extracted netlists, Magic, capacitance only, and
 the amplifier, switching stage and bias cell as schematics with estimated
 wire loads), from a drawn cell's own extracted netlist, or from the model.
+The extracted netlists are the project's own, with each transistor's fingers
+merged into one device as the schematic draws it (extraction.md).
 
 The table is written by `make datasheet` from the values of the last
 `signoff run` of the three configurations. The figures below come from
-`bash .ci/run` in a clean clone of commit c26a887 on 2026-12-20, with an
-empty HOME (the values of the run of 8d1a5d8 and of the release run were
-identical). Its verdicts were SIGNOFF OPEN for the whole circuit (only
+`bash .ci/run` in a clean clone of commit 7d595b8 on 2026-12-21, with an
+empty HOME. Its verdicts were SIGNOFF OPEN for the whole circuit (only
 sampler_step_overshoot open) and SIGNOFF PASS for the sampler and the
 comparator.
 
 <!-- rows: written by scripts/datasheet_rows.tcl, do not edit by hand -->
 | Row | Limit | tt | Worst | Where | Margin | Status | From |
 |---|---|---|---|---|---|---|---|
-| tracking_error | at most 3 % | 0.5419 | 0.6412 | ss_hot | 2.359 | met | schematic with the drawn core |
+| tracking_error | at most 3 % | 0.5419 | 0.6411 | ss_hot | 2.359 | met | schematic with the drawn core |
 | bandwidth | at least 10 MHz | 141.5 | 110.4 | ss_hot | 100.4 | met | schematic with the drawn core |
-| ripple | at most 60 mV | 41.18 | 41.6 | ss_hot venv=1.6 | 18.4 | met | schematic with the drawn core |
-| efficiency | at least 45 % | 71.24 | 67.97 | ff_cold | 22.97 | met | schematic with the drawn core |
+| ripple | at most 60 mV | 41.18 | 41.61 | ss_hot venv=1.6 | 18.39 | met | schematic with the drawn core |
+| efficiency | at least 45 % | 71.25 | 68.07 | ff_cold | 23.07 | met | schematic with the drawn core |
 | quiescent_current | at most 8 mA | 6.621 | 6.621 | tt | 1.379 | met | schematic with the drawn core |
-| sampler_ratio_error | -4 to 4 % | -2.764 | -2.764 | tt iout=0.03, 3sigma of 30 samples | 1.236 | met | schematic with the drawn core |
-| model_agreement | -0.5 to 0.5 % | 0.0092 | 0.0092 | tt | 0.4908 | met | model, block runs on the schematic with the drawn core |
+| sampler_ratio_error | -4 to 4 % | 3.874 | 3.874 | tt iout=-0.03, 3sigma of 30 samples | 0.1259 | met | schematic with the drawn core |
+| model_agreement | -0.5 to 0.5 % | 0.0093 | 0.0093 | tt | 0.4907 | met | model, block runs on the schematic with the drawn core |
 | bandwidth_stretch | at least 20 MHz | 141.5 | 110.4 | ss_hot | 90.43 | met (stretch) | schematic with the drawn core |
-| efficiency_stretch | at least 60 % | 71.24 | 71.24 | tt | 11.24 | met (stretch) | schematic with the drawn core |
-| papr_tracking | at most 3 % | 0.6032 | 0.6032 | tt | 2.397 | met | schematic with the drawn core |
-| switcher_share | at least 95 % | 98.47 | 97.38 | ss_hot venv=1.6 | 2.376 | met | schematic with the drawn core |
-| switching_frequency | 5 to 20 MHz | 16.24 | 6.361 | ss_hot venv=2.4 | 1.361 | met | schematic with the drawn core |
+| efficiency_stretch | at least 60 % | 71.25 | 71.25 | tt | 11.25 | met (stretch) | schematic with the drawn core |
+| papr_tracking | at most 3 % | 0.6033 | 0.6033 | tt | 2.397 | met | schematic with the drawn core |
+| switcher_share | at least 95 % | 98.47 | 97.38 | ss_hot venv=1.6 | 2.38 | met | schematic with the drawn core |
+| switching_frequency | 5 to 20 MHz | 16.25 | 6.365 | ss_hot venv=2.4 | 1.365 | met | schematic with the drawn core |
 | phase_margin | at least 45 deg | 59.83 | 57.83 | ff_cold venv=2.4 | 12.83 | met | schematic with the drawn core |
 | startup | at most 10 us | 0 | 0 | tt ramp=1e-06 | 10 | met | schematic with the drawn core |
 | ripple_ss_hot_high_supply | at most 60 mV | not run | 45.25 | ss_hot vdd=3.6 venv=1.6 | 14.75 | met | schematic with the drawn core |
-| ripple_bond_wires | at most 60 mV | 40.39 | 42.09 | ff_cold venv=1.6 | 17.91 | met | schematic with the drawn core |
-| standby_current | at most 10 uA | 0.01147 | 0.03029 | ff_cold awake=0 | 9.97 | met | schematic with the drawn core |
-| standby_drift | at most 5 % | 1.831 | 3.214 | ss_cold awake=0 | 1.786 | met | schematic with the drawn core |
-| wake_time | at most 2 us | 0.115 | 0.9356 | ss_hot awake=1 rload=25 | 1.064 | met | schematic with the drawn core |
-| wake_overshoot | at most 160 mV | 148.9 | 158.4 | ff_cold awake=1 rload=1000000000.0 | 1.575 | met | schematic with the drawn core |
-| sleep_time | at most 1 us | 0.5608 | 0.6076 | ff_cold awake=1 rload=25 | 0.3924 | met | schematic with the drawn core |
-| sleep_undershoot | at least -300 mV | -5.651 | -100.5 | ss_cold awake=1 rload=1000000000.0 | 199.5 | met | schematic with the drawn core |
-| standby_shoot_through | at most 1 mA | 0.003155 | 0.003155 | tt awake=1 rload=1000000000.0 | 0.9968 | met | schematic with the drawn core |
-| model_tracking_error | at most 3 % | 0.551 | 0.701 | ss_hot | 2.299 | met | model, block runs on the schematic with the drawn core |
+| ripple_bond_wires | at most 60 mV | 40.39 | 42.13 | ff_cold venv=1.6 | 17.87 | met | schematic with the drawn core |
+| standby_current | at most 10 uA | 0.01106 | 0.03023 | ff_cold awake=0 | 9.97 | met | schematic with the drawn core |
+| standby_drift | at most 5 % | 1.871 | 3.242 | ss_cold awake=0 | 1.758 | met | schematic with the drawn core |
+| wake_time | at most 2 us | 0.1151 | 0.9337 | ss_hot awake=1 rload=25 | 1.066 | met | schematic with the drawn core |
+| wake_overshoot | at most 160 mV | 149.2 | 158.8 | ff_cold awake=1 rload=1000000000.0 | 1.195 | met | schematic with the drawn core |
+| sleep_time | at most 1 us | 0.5614 | 0.6059 | ff_cold awake=1 rload=25 | 0.3941 | met | schematic with the drawn core |
+| sleep_undershoot | at least -300 mV | -3.409 | -101 | ss_cold awake=1 rload=1000000000.0 | 199 | met | schematic with the drawn core |
+| standby_shoot_through | at most 1 mA | 0.00296 | 0.00296 | tt awake=1 rload=1000000000.0 | 0.997 | met | schematic with the drawn core |
+| model_tracking_error | at most 3 % | 0.5511 | 0.7012 | ss_hot | 2.299 | met | model, block runs on the schematic with the drawn core |
 | model_efficiency | at least 45 % | 71.48 | 68.14 | ff_cold | 23.14 | met | model, block runs on the schematic with the drawn core |
-| model_switching_frequency_bottom | 5 to 20 MHz | 12.26 | 13.93 | ss_cold | 6.074 | met | model, block runs on the schematic with the drawn core |
-| model_switching_frequency_top | 5 to 20 MHz | 12.02 | 7.05 | ss_hot | 2.05 | met | model, block runs on the schematic with the drawn core |
-| model_switching_frequency_peak | at most 20 MHz | 16.59 | 17.92 | ff_cold | 2.078 | met | model, block runs on the schematic with the drawn core |
-| model_ripple_estimate | 0.67 to 1.5 | 1.023 | 1.023 | tt | 0.353 | met | model, block runs on the schematic with the drawn core |
+| model_switching_frequency_bottom | 5 to 20 MHz | 12.26 | 13.93 | ss_cold | 6.07 | met | model, block runs on the schematic with the drawn core |
+| model_switching_frequency_top | 5 to 20 MHz | 12.02 | 7.054 | ss_hot | 2.054 | met | model, block runs on the schematic with the drawn core |
+| model_switching_frequency_peak | at most 20 MHz | 16.6 | 17.93 | ff_cold | 2.075 | met | model, block runs on the schematic with the drawn core |
+| model_ripple_estimate | 0.67 to 1.5 | 1.022 | 1.022 | tt | 0.352 | met | model, block runs on the schematic with the drawn core |
 | tracking_start_bias | at least 5 uA | 19.93 | 15.39 | ss_cold | 10.39 | met | schematic with the drawn core |
-| tracking_start_error | at most 50 mV | 8.015 | 10.02 | ss_hot | 39.98 | met | schematic with the drawn core |
+| tracking_start_error | at most 50 mV | 8.765 | 9.022 | ss_hot | 40.98 | met | schematic with the drawn core |
 | papr_start_bias | at least 5 uA | 19.92 | 19.92 | tt | 14.92 | met | schematic with the drawn core |
-| papr_start_error | at most 50 mV | 12.65 | 12.65 | tt | 37.35 | met | schematic with the drawn core |
+| papr_start_error | at most 50 mV | 7.032 | 7.032 | tt | 42.97 | met | schematic with the drawn core |
 | ripple_start_bias | at least 5 uA | 19.93 | 15.39 | ss_cold venv=1.6 | 10.39 | met | schematic with the drawn core |
-| ripple_start_error | at most 50 mV | 9.172 | 25.01 | ss_hot venv=2.4 | 24.99 | met | schematic with the drawn core |
+| ripple_start_error | at most 50 mV | 9.423 | 24.95 | ss_hot venv=2.4 | 25.05 | met | schematic with the drawn core |
 | quiescent_start_bias | at least 5 uA | 19.94 | 19.94 | tt | 14.94 | met | schematic with the drawn core |
 | quiescent_start_error | at most 50 mV | 0.06805 | 0.06805 | tt | 49.93 | met | schematic with the drawn core |
 | quiescent_pwm_at_rail | at most 10 % | 0 | 0 | tt | 10 | met | schematic with the drawn core |
 | linear_ac_amplifier_current | at most 2 mA | 0.002711 | 0.00374 | ff_cold | 1.996 | met | schematic with the drawn core |
 | stability_amplifier_current | at most 2 mA | 0.005531 | 0.009714 | ss_hot venv=2.4 | 1.99 | met | schematic with the drawn core |
 | output_impedance | at most 1.4 ohm | 0.9535 | 1.357 | ss_hot | 0.04264 | met | schematic with the drawn core |
-| sampler_range | -10 to 10 % | -0.7947 | 3.029 | ss_hot iout=-0.03 venv=2.4 | 6.971 | met | schematic with the drawn core |
-| sampler_step_overshoot | at most 25 % | 31.69 | 34.76 | ff_cold iout=0 venv=1.6 | -9.759 | missed | schematic with the drawn core |
-| sampler_step_settle | at most 25 ns | 14.72 | 19.38 | ss_hot iout=0 venv=0.8 | 5.616 | met | schematic with the drawn core |
-| falling_edge_dead_time | at most 2 ns | 0.5802 | 1.092 | ss_hot venv=2.4 | 0.9076 | met | schematic with the drawn core |
-| sw_below_ground | at most 5 ns | 2.667 | 4.43 | ss_hot venv=2.4 | 0.5695 | met | schematic with the drawn core |
-| shoot_through | at most 1 mA | 1.918e-6 | 6.331e-06 | ss_hot venv=0.8 | 1 | met | schematic with the drawn core |
+| sampler_range | -10 to 10 % | -0.7949 | 3.029 | ss_hot iout=-0.03 venv=2.4 | 6.971 | met | schematic with the drawn core |
+| sampler_step_overshoot | at most 25 % | 31.89 | 34.95 | ff_cold iout=0 venv=1.6 | -9.955 | missed | schematic with the drawn core |
+| sampler_step_settle | at most 25 ns | 14.64 | 19.34 | ss_hot iout=0 venv=0.8 | 5.661 | met | schematic with the drawn core |
+| falling_edge_dead_time | at most 2 ns | 0.5802 | 1.092 | ss_hot venv=2.4 | 0.9078 | met | schematic with the drawn core |
+| sw_below_ground | at most 5 ns | 2.681 | 4.427 | ss_hot venv=2.4 | 0.5728 | met | schematic with the drawn core |
+| shoot_through | at most 1 mA | 1.915e-6 | 6.331e-06 | ss_hot venv=0.8 | 1 | met | schematic with the drawn core |
 | phase_margin_light_load | at least 45 deg | 49.78 | 47.75 | ff_cold rload=1000000000.0 venv=2.4 | 2.753 | met | schematic with the drawn core |
 | phase_margin_light_load_30ma | at least 45 deg | 32.4 | 28.57 | ff_cold iout=0.03 rload=1000000000.0 venv=0.8 | -16.43 | missed (stretch) | schematic with the drawn core |
-| sampler_ratio_error | -4 to 4 % | -2.765 | -2.765 | tt iout=0.03, 3sigma of 30 samples | 1.235 | met | extracted sampler |
-| hysteresis_half_width | 126 to 232 uA | 169.1 | 168.5 | ss_cold | 42.51 | met | extracted comparator |
-| hysteresis_center | -64 to 64 uA | 1.975 | 2.063 | ss_hot | 61.94 | met | extracted comparator |
-| comparator_delay_tt | at most 4 ns | 3.661 | 3.661 | tt | 0.339 | met | extracted comparator |
-| comparator_delay | at most 7 ns | 3.661 | 4.101 | ss_hot | 2.899 | met | extracted comparator |
+| sampler_ratio_error | -4 to 4 % | 3.874 | 3.874 | tt iout=-0.03, 3sigma of 30 samples | 0.1262 | met | extracted sampler |
+| hysteresis_half_width | 126 to 232 uA | 169.1 | 168.5 | ss_cold | 42.5 | met | extracted comparator |
+| hysteresis_center | -64 to 64 uA | 1.974 | 2.063 | ss_hot | 61.94 | met | extracted comparator |
+| comparator_delay_tt | at most 4 ns | 3.65 | 3.65 | tt | 0.35 | met | extracted comparator |
+| comparator_delay | at most 7 ns | 3.65 | 4.088 | ss_hot | 2.912 | met | extracted comparator |
 <!-- rows: end -->
 
 Rows marked stretch gate nothing. sampler_step_overshoot is missed after

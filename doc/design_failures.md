@@ -319,6 +319,21 @@ runs, on the schematic comparator unless an entry says otherwise.
   exactly at the last time point is out of interval. It now averages over the
   last 2 us.
 
+## Extraction
+
+- **The model's loop-delay run stopped at ff_cold on the first merged
+  netlist.** The project's own extraction of the sampler (extraction.md) kept
+  two nets that only capacitors reach, the bodies under the blocking layer of
+  the two rppd nulling resistors. With no DC path they left the matrix
+  singular; the flat extraction carried the same nets, but its operating point
+  still converged. With the fingers merged, gmin and source stepping failed at
+  ff_cold and the transient stopped at its first point ("timestep too small",
+  clean-clone CI run of 837aff4, model bench). The merge now folds each such
+  net into its neighbours by the star-mesh transform, which is exact for
+  capacitors, and the same deck ran at ff_cold on the new netlist (hand run of
+  the CI folder's deck). Cause: a floating node in a netlist that signoff
+  accepts, found only at one corner.
+
 ## Model
 
 Figures in this section come from `signoff sim signoff/babtrack.toml model

@@ -39,7 +39,11 @@ iterations. CPU time decides whether CI fits its budget (cpu_time.md).
      netlists, so that the kit leaves out the overlap and fringe capacitance
      that the extracted capacitors already hold;
    - every capacitor is kept on the parent's nets, those between the same two
-     nets summed, and those with both ends on one net dropped.
+     nets summed, and those with both ends on one net dropped;
+   - a net that only capacitors reach (the body under the blocking layer of
+     each rppd resistor) is folded into its neighbours by the star-mesh
+     transform, exact for capacitors, because with no DC path it left the
+     matrix singular at one corner (design_failures.md, extraction).
    A finger count that differs from the schematic's ng, fingers that are not in
    parallel once the straps join them, a resistor, or an unreadable value stop
    the build.
@@ -53,17 +57,19 @@ which gave each transistor of several fingers less spread than its schematic ins
 
 | Cell | Flat extraction, devices | Merged, devices | Capacitance, flat / merged |
 |---|---|---|---|
-| current_sampler | 192 | 67 (53 merged transistors, 9 replica fingers, 3 MIM, 2 rppd; 8 dummies out) | 1566.5 / 1548.2 fF |
+| current_sampler | 192 | 67 (53 merged transistors, 9 replica fingers, 3 MIM, 2 rppd; 8 dummies out) | 1566.5 / 1547.7 fF |
 | current_comparator | 54 | 18 (4 dummies out) | 321.9 / 317.8 fF |
 
-Device counts are those of the netlists that the whole circuit simulates. The
-flat capacitances are those of signoff's extraction in the clean-clone CI run
-of 44097bd, the merged ones of `build/merged/` at 837aff4. The merged total is
-about 1 % lower, where two ends of a capacitor fall on one net once the
-fingers' straps join them.
+Device counts are those of the netlists that the whole circuit simulates.
+Both capacitances come from the clean-clone CI run of 7d595b8 (signoff's flat
+extraction of the GDS, and `build/merged/`). The merged total is about 1 %
+lower, where both ends of a capacitor fall on one net once the fingers'
+straps join them. signoff matched both merged netlists against their
+schematics in that run.
 
-The same run at tt and 1.6 V, ripple bench, on each netlist (single runs on
-this machine, extracted sampler and comparator, the other blocks schematic):
+The same run at tt and 1.6 V, ripple bench, on each netlist (`signoff sim` at
+837aff4 with the flat and with the merged netlists, the other blocks
+schematic):
 
 | Figure | Flat extraction | Merged |
 |---|---|---|
@@ -80,9 +86,32 @@ the flat extraction), hysteresis half-width 169.14 uA (169.1) and centre
 the ripple bench was measured alongside other simulations, so its CPU time is
 close but its wall time is not.
 
+## Mismatch
+
+With the fingers merged, the sampler's width and length errors are drawn once
+per schematic instance instead of once per finger, so the 30-seed
+sampler_ratio_error row at tt reads 3.87 % at -30 mA against 4 % (clean-clone
+run of 7d595b8), where the flat extraction read 2.77 % at +30 mA as its worst
+in the run of 44097bd. The schematic draws the same way, so the merged netlist
+is the one that agrees with it (sampler_mismatch.md).
+
+## Every row
+
+Against the clean-clone run of 44097bd on the flat extraction (README table of
+that commit, tt and worst figures), the run of 7d595b8 on the merged netlists
+moved every row by less than 1 % of its value except these:
+
+- sampler_ratio_error, above;
+- the start-up guards read at 0.5 us, 3 to 44 % (papr_start_error 12.65 to
+  7.03 mV, tracking_start_error at worst 10.02 to 9.02 mV, against 50 mV);
+- the standby figures that are leakage or tiny currents, 2 to 6 % at tt
+  (standby current 0.0115 to 0.0111 uA, shoot-through 0.0032 to 0.0030 mA);
+  sleep_undershoot at tt, -5.7 to -3.4 mV, against -300 mV;
+- model_agreement at tt, 0.0092 to 0.0093 %.
+
+wake_overshoot went from 158.4 to 158.7 mV at ff_cold with 20 pF alone,
+against 160 mV.
+
 ## Not done
 
-- The flat extraction's figures for every row are in the README's table of the
-  run of 44097bd; the run with the merged netlists is the one named in the
-  README now. The two were not compared row by row beyond the figures above.
 - Wire resistance is still not extracted (parasitics = "c"), as before.

@@ -57,11 +57,13 @@ plane.
 
 | Corner | Ripple | vss bounce | pvss bounce | avdd bounce | pvdd bounce |
 |---|---|---|---|---|---|
-| tt | 40.4 mV | 7.1 mV | 121 mV | 6.4 mV | 121 mV |
-| ff_cold | 42.1 mV | 9.6 mV | 104 mV | 9.4 mV | 105 mV |
+| tt | 40.4 mV | 7.1 mV | 121 mV | 6.5 mV | 121 mV |
+| ff_cold | 42.1 mV | 9.7 mV | 105 mV | 9.4 mV | 105 mV |
 
-These come from the clean-clone CI run named in the README (commit 44097bd,
-extracted sampler and comparator). Without bond wires the ripple at 1.6 V in
+These come from the clean-clone CI run of commit 7d595b8 (sampler and
+comparator from the project's own extraction, extraction.md). The run of
+44097bd on Magic's flat extraction gave the same figures within 0.1 mV, except
+the pvss bounce at ff_cold (104 mV). Without bond wires the ripple at 1.6 V in
 the same run is given by the ripple row.
 
 The other three blocks are still schematics with estimated wire loads, and

@@ -37,3 +37,19 @@ figure has a spread of its own of about 13 %. It read 3.26 % at tt in the CI
 runs of commits 49aa5c5 and 213d139, and a `signoff sim` of the same 30 seeds
 at ff_cold read 3.91 % on commit 49aa5c5 (doc/design_failures.md), above the
 300-seed band there and still inside the limit.
+
+## With the fingers merged
+
+The 300-seed table above is from Magic's flat extraction, where each finger of
+a transistor was a device of its own and drew its own width and length error.
+The kit draws those errors once per instance, so the flat extraction averaged
+them over the fingers and read less spread than the schematic. Since 7d595b8
+every configuration simulates the project's own extraction, whose transistors
+draw once per schematic instance as the schematic does (extraction.md). The
+30-seed row at tt then reads 3.87 % at -30 mA and -2.55 % at +30 mA (3 sigma
+about the mean, clean-clone CI run of 7d595b8) against the 4 % limit, where the
+flat extraction read -2.77 % at +30 mA in the run of 44097bd. The row is met
+with 0.13 % to spare. `make mismatch` was not run on the merged netlist, so the
+300-seed bands above are not those of the netlist that CI judges. The ff_cold
+band on the -30 mA side, 3.46 % on the flat extraction, has the least room and
+must be run again before the mismatch figures are quoted.
