@@ -155,13 +155,32 @@ proc merge::schematic {text cell} {
         set name [string tolower [lindex $plain 0]]
         if {[string index $name 0] ne "x"} continue
         set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
-        dict set instances $name [dict create model [string tolower [lindex $plain end]] ng $ng]
+        set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+        dict set instances $name [dict create model [string tolower [lindex $plain end]] ng $ng m $m]
     }
     return [list [dict get $cells $cell ports] $instances]
 }
 
 proc merge::is_mos {model} {
     return [regexp {^sg13_(hv|lv)_(nmos|pmos)$} $model]
+}
+
+# A device as it will be written: name, nodes, model and its parameters in order
+proc merge::record {name nodes model params} {
+    return [dict create name $name nodes $nodes model $model params $params]
+}
+
+proc merge::format_record {record} {
+    set words [list [dict get $record name] {*}[dict get $record nodes] [dict get $record model]]
+    dict for {key value} [dict get $record params] {
+        lappend words $key=$value
+    }
+    return [join $words]
+}
+
+# Schematic names start with x, and so does every name written here
+proc merge::instance_name {owner} {
+    return [expr {[string index $owner 0] eq "x" ? $owner : "X$owner"}]
 }
 
 # The fingers of one instance as one device in the schematic's form
@@ -195,23 +214,66 @@ proc merge::merge_fingers {owner fingers} {
             dict set total $key [expr {[dict get $total $key] + [merge::number [dict get $params $source_key]]}]
         }
     }
-    set words [list X$owner $drain $gate $source $bulk $model]
-    lappend words "w=[merge::format_value [dict get $total w]]" "l=[merge::format_value $l]" "ng=[llength $fingers]"
+    set params [dict create w [merge::format_value [dict get $total w]] l [merge::format_value $l] ng [llength $fingers]]
     foreach key {ad as pd ps} {
-        lappend words "$key=[merge::format_value [dict get $total $key]]"
+        dict set params $key [merge::format_value [dict get $total $key]]
     }
-    lappend words pre_layout=0
-    return [join $words]
+    dict set params pre_layout 0
+    return [merge::record [merge::instance_name $owner] [list $drain $gate $source $bulk] $model $params]
 }
 
-proc merge::device_line {element name} {
-    set words [list $name {*}[dict get $element nodes] [dict get $element model]]
+# One extracted device as it stands, transistors with pre_layout=0
+proc merge::device_record {element name} {
     set params [dict get $element params]
     if {[merge::is_mos [dict get $element model]]} {dict set params pre_layout 0}
-    dict for {key value} $params {
-        lappend words $key=$value
+    return [merge::record $name [dict get $element nodes] [dict get $element model] $params]
+}
+
+# Copies NAME_1 ... NAME_M of a schematic instance with m=M as one device with m.
+# Each copy keeps its own junction areas, which the kit multiplies by m, so the
+# copies' areas are averaged. A transistor copy turned round has its drain on
+# the first copy's source.
+proc merge::merge_copies {base copies m} {
+    if {[llength $copies] != $m} {
+        error "merge: $base has [llength $copies] copies drawn and m=$m in the schematic"
     }
-    return [join $words]
+    set first [lindex $copies 0]
+    set model [dict get $first model]
+    set nodes [dict get $first nodes]
+    set mos [merge::is_mos $model]
+    set sums [dict create ad 0.0 as 0.0 pd 0.0 ps 0.0]
+    foreach copy $copies {
+        set params [dict get $copy params]
+        set same [expr {[dict get $copy model] eq $model}]
+        foreach key [dict keys [dict get $first params]] {
+            if {$key in {ad as pd ps}} continue
+            if {![dict exists $params $key] || [dict get $params $key] ne [dict get $first params $key]} {set same 0}
+        }
+        set swap 0
+        if {[dict get $copy nodes] ne $nodes} {
+            lassign $nodes d g s b
+            if {$mos && [dict get $copy nodes] eq [list $s $g $d $b]} {
+                set swap 1
+            } else {
+                set same 0
+            }
+        }
+        if {!$same} {error "merge: the copies of $base are not one device"}
+        if {$mos} {
+            set from [expr {$swap ? {ad as as ad pd ps ps pd} : {ad ad as as pd pd ps ps}}]
+            foreach {key source_key} $from {
+                dict set sums $key [expr {[dict get $sums $key] + [merge::number [dict get $params $source_key]]}]
+            }
+        }
+    }
+    set params [dict get $first params]
+    if {$mos} {
+        foreach key {ad as pd ps} {
+            dict set params $key [merge::format_value [expr {[dict get $sums $key] / $m}]]
+        }
+    }
+    dict set params m $m
+    return [merge::record [merge::instance_name $base] $nodes $model $params]
 }
 
 # Nets that only capacitors reach (the body of a poly resistor's block layer,
@@ -260,6 +322,17 @@ proc merge::eliminate {caps fixed} {
     return [list $caps $removed]
 }
 
+# NAME for a layout instance NAME_K that copies a schematic instance drawn with
+# m > 1, else the empty string
+proc merge::copy_base {owner instances} {
+    if {[dict exists $instances $owner]} {return ""}
+    if {[regexp {^(.+)_[0-9]+$} $owner -> base] && [dict exists $instances $base]
+            && [dict get $instances $base m] > 1} {
+        return $base
+    }
+    return ""
+}
+
 proc merge::main {hierText schematicText cell} {
     set cell [string tolower $cell]
     set cells [merge::subcircuits $hierText]
@@ -304,22 +377,24 @@ proc merge::main {hierText schematicText cell} {
         }
     }
 
-    set lines {}
+    # one record an instance, or a finger where the schematic has no instance of that name
+    set records {}
     set merged 0
     set kept 0
     foreach owner $owners {
         set fingers [dict get $groups $owner]
-        set one [dict exists $instances $owner]
-        if {$one && [dict get $instances $owner ng] != [llength $fingers]} {
-            error "merge: $owner has [llength $fingers] fingers drawn and ng=[dict get $instances $owner ng] in the schematic"
-        }
-        if {$one} {
-            lappend lines [merge::merge_fingers $owner $fingers]
+        set base [merge::copy_base $owner $instances]
+        set name [expr {$base eq "" ? $owner : $base}]
+        if {[dict exists $instances $name]} {
+            if {[dict get $instances $name ng] != [llength $fingers]} {
+                error "merge: $owner has [llength $fingers] fingers drawn and ng=[dict get $instances $name ng] in the schematic"
+            }
+            lappend records [list $base [merge::merge_fingers $owner $fingers]]
             incr merged
         } else {
             set k 0
             foreach finger $fingers {
-                lappend lines [merge::device_line $finger X${owner}_[incr k]]
+                lappend records [list "" [merge::device_record $finger [merge::instance_name ${owner}_[incr k]]]]
                 incr kept
             }
         }
@@ -329,15 +404,40 @@ proc merge::main {hierText schematicText cell} {
         dict lappend others_of [string tolower [dict get $element owner]] $element
     }
     dict for {owner list} $others_of {
+        set base [merge::copy_base $owner $instances]
         if {[llength $list] == 1} {
-            lappend lines [merge::device_line [lindex $list 0] X$owner]
+            lappend records [list $base [merge::device_record [lindex $list 0] [merge::instance_name $owner]]]
         } else {
             set k 0
             foreach element $list {
-                lappend lines [merge::device_line $element X${owner}_[incr k]]
+                lappend records [list "" [merge::device_record $element [merge::instance_name ${owner}_[incr k]]]]
             }
         }
     }
+
+    # copies of one schematic instance with m
+    set lines {}
+    set copies [dict create]
+    foreach pair $records {
+        lassign $pair base record
+        if {$base eq ""} {
+            lappend lines [merge::format_record $record]
+        } else {
+            if {![dict exists $copies $base]} {lappend lines "@copies $base"}
+            dict lappend copies $base $record
+        }
+    }
+    set copied 0
+    set index 0
+    foreach line $lines {
+        if {[regexp {^@copies (\S+)$} $line -> base]} {
+            set group [dict get $copies $base]
+            lset lines $index [merge::format_record [merge::merge_copies $base $group [dict get $instances $base m]]]
+            incr copied [llength $group]
+        }
+        incr index
+    }
+
     set fixed [dict create]
     foreach port $ports {dict set fixed [merge::node $port] 1}
     foreach line $lines {
@@ -356,8 +456,8 @@ proc merge::main {hierText schematicText cell} {
 
     set out [list "* $cell: extracted by Magic (layout/extract.tcl), fingers merged by scripts/merge_fingers.tcl." \
         "* Generated; do not edit. $merged transistors merged from their fingers, $kept fingers kept as devices of" \
-        "* their own, [llength $others] other devices, $dropped dummies left out, $index capacitors," \
-        "* $floating nets that only capacitors reached folded into their neighbours." \
+        "* their own, [llength $others] other devices, $copied copies joined by m, $dropped dummies left out," \
+        "* $index capacitors, $floating nets that only capacitors reached folded into their neighbours." \
         ".subckt $cell [join $ports]"]
     lappend out {*}$lines .ends
     return [join $out \n]

@@ -8,7 +8,7 @@ proc merge_case {name} {
 proc merge_devices {netlist} {
     set devices [dict create]
     foreach line [split $netlist \n] {
-        if {[string match X* $line]} {dict set devices [lindex $line 0] [lrange $line 1 end]}
+        if {[string match -nocase x* $line]} {dict set devices [lindex $line 0] [lrange $line 1 end]}
     }
     return $devices
 }
@@ -22,13 +22,13 @@ proc merge_param {words key} {
 
 test merge-fingers-1 {four fingers become one device of total width, ng=4, on the schematic's nets} -body {
     set devices [merge_devices [merge::main [merge_case merge_fingers_hier.spice] [merge_case merge_fingers_schematic.spice] pair]]
-    set xa [dict get $devices Xxa]
+    set xa [dict get $devices xa]
     list [lrange $xa 0 4] [near [merge_param $xa w] 40e-6 1e-9] [merge_param $xa ng] [merge_param $xa pre_layout]
 } -result {{out bias vdd vdd sg13_hv_pmos} ok 4 0}
 
 test merge-fingers-2 {the junction areas follow each finger's drain, turned round or not} -body {
     set devices [merge_devices [merge::main [merge_case merge_fingers_hier.spice] [merge_case merge_fingers_schematic.spice] pair]]
-    set xa [dict get $devices Xxa]
+    set xa [dict get $devices xa]
     # drains on out: 1.9 + 3.4 and, for the two fingers turned round, their sources 3.4 + 1.9
     list [near [merge_param $xa ad] 10.6e-12 1e-16] [near [merge_param $xa as] 7.6e-12 1e-16] \
         [near [merge_param $xa pd] 62.12e-6 1e-10] [near [merge_param $xa ps] 41.52e-6 1e-10]
@@ -36,13 +36,13 @@ test merge-fingers-2 {the junction areas follow each finger's drain, turned roun
 
 test merge-fingers-3 {two instances in parallel stay two devices, each with its own mismatch draw} -body {
     set devices [merge_devices [merge::main [merge_case merge_fingers_hier.spice] [merge_case merge_fingers_schematic.spice] pair]]
-    list [dict exists $devices Xxa] [dict exists $devices Xxb] [lrange [dict get $devices Xxb] 0 4]
+    list [dict exists $devices xa] [dict exists $devices xb] [lrange [dict get $devices xb] 0 4]
 } -result {1 1 {out bias vdd vdd sg13_hv_pmos}}
 
 test merge-fingers-4 {fingers that the schematic draws as instances of their own stay apart, dummies go} -body {
     set devices [merge_devices [merge::main [merge_case merge_fingers_hier.spice] [merge_case merge_fingers_schematic.spice] pair]]
     lsort [dict keys $devices]
-} -result {Xxa Xxb Xxr_1 Xxr_2 Xxr_3}
+} -result {xa xb xr_1 xr_2 xr_3}
 
 test merge-fingers-5 {capacitors move to the parent's nets and add up, both instances counted} -body {
     set netlist [merge::main [merge_case merge_fingers_hier.spice] [merge_case merge_fingers_schematic.spice] pair]
@@ -97,3 +97,15 @@ test merge-fingers-13 {nets that only capacitors reach fold into their neighbour
     list [near [dict get $caps {out vss}] 1.13333e-15 1e-19] [near [dict get $caps {bias out}] 0.4e-15 1e-19] \
         [near [dict get $caps {bias vss}] 0.4e-15 1e-19] [dict size $caps]
 } -result {ok ok ok 3}
+
+test merge-fingers-14 {copies NAME_K of an instance with m become one device with m, a copy turned round too} -body {
+    set devices [merge_devices [merge::main [merge_case merge_fingers_copies.spice] [merge_case merge_fingers_copies_schematic.spice] bank]]
+    set xd [dict get $devices xd]
+    # drains on out: 3.4 pF in each copy, the second through its source side
+    list [lsort [dict keys $devices]] [lrange $xd 0 4] [merge_param $xd m] [near [merge_param $xd ad] 3.4e-12 1e-16] \
+        [near [merge_param $xd as] 1.7e-12 1e-16] [lrange [dict get $devices xc] 0 2] [merge_param [dict get $devices xc] m]
+} -result {{xc xd} {out vdd vss vss sg13_hv_nmos} 3 ok ok {vdd vss cap_cmim} 2}
+
+test merge-fingers-15 {a count of copies that differs from the schematic's m fails} -body {
+    merge::main [merge_case merge_fingers_copies.spice] [merge_case merge_fingers_copies_wrong_m.spice] bank
+} -returnCodes error -result {merge: xd has 3 copies drawn and m=4 in the schematic}
