@@ -333,6 +333,17 @@ proc merge::copy_base {owner instances} {
     return ""
 }
 
+# NAME for a layout instance NAME_K that is one part of a schematic instance
+# drawn with m = 1, else the empty string
+proc merge::part_base {owner instances} {
+    if {[dict exists $instances $owner]} {return ""}
+    if {[regexp {^(.+)_[0-9]+$} $owner -> base] && [dict exists $instances $base]
+            && [dict get $instances $base m] == 1} {
+        return $base
+    }
+    return ""
+}
+
 proc merge::main {hierText schematicText cell} {
     set cell [string tolower $cell]
     set cells [merge::subcircuits $hierText]
@@ -377,11 +388,20 @@ proc merge::main {hierText schematicText cell} {
         }
     }
 
-    # one record an instance, or a finger where the schematic has no instance of that name
+    # one record an instance, or a finger where the schematic has no instance of that
+    # name. An instance drawn in parts NAME_1 ... NAME_K (halves of a common-centroid
+    # pair) is one device of all their fingers.
     set records {}
     set merged 0
     set kept 0
+    set parts [dict create]
     foreach owner $owners {
+        set base [merge::part_base $owner $instances]
+        if {$base ne ""} {
+            if {![dict exists $parts $base]} {lappend records [list @parts $base]}
+            dict lappend parts $base {*}[dict get $groups $owner]
+            continue
+        }
         set fingers [dict get $groups $owner]
         set base [merge::copy_base $owner $instances]
         set name [expr {$base eq "" ? $owner : $base}]
@@ -398,6 +418,19 @@ proc merge::main {hierText schematicText cell} {
                 incr kept
             }
         }
+    }
+    set index 0
+    foreach pair $records {
+        lassign $pair tag base
+        if {$tag eq "@parts"} {
+            set fingers [dict get $parts $base]
+            if {[dict get $instances $base ng] != [llength $fingers]} {
+                error "merge: $base has [llength $fingers] fingers drawn in its parts and ng=[dict get $instances $base ng] in the schematic"
+            }
+            lset records $index [list "" [merge::merge_fingers $base $fingers]]
+            incr merged
+        }
+        incr index
     }
     set others_of [dict create]
     foreach element $others {
