@@ -64,7 +64,11 @@ set pmosRow {
 # CHANNEL
 # One metal2 track a net between the rows, bottom up
 set trackNets {vss sx ns en en_b st vbn vbp en_on ib_amp ib_smp ib_cmp avdd}
-set channelBottom 6.6
+set widest 0.0
+foreach {name kind width length fingers drain gate source bulk} $nmosRow {
+    set widest [expr {max($widest, $width)}]
+}
+set channelBottom [expr {$widest + 2.6}]
 set trackPitch 0.9
 set trackWidth 0.4
 set index 0
