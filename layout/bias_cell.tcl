@@ -146,7 +146,7 @@ proc stub {net x y} {
     landing $net $x
 }
 
-# Straps on metal2 within the slot, stubs on metal3 to the channel
+# Straps on metal2 within the slot, stubs on metal3 or metal4 to the channel
 proc wire {kind geometry slotLeft slotRight width fingers nets} {
     global trackY
     lassign $geometry cx cy halfX halfY pitch
