@@ -10,8 +10,8 @@
 # with the extracted junction areas and perimeters summed, so that it keeps one
 # mismatch draw as the schematic's instance has. Where the schematic draws the
 # fingers as instances of their own (the sampler's replicas), each finger stays a
-# device. Transistors with all four terminals on one net (dummies) are left out, as
-# LVS leaves them out. Every transistor gets pre_layout=0, as in signoff's own
+# device. Devices with every terminal on one net (dummies) are left out, as LVS
+# leaves them out. Every transistor gets pre_layout=0, as in signoff's own
 # extraction: the kit then leaves out the overlap and fringe capacitance that the
 # extracted capacitors already hold. Every capacitance is kept, moved onto the
 # parent's nets, and capacitors between the same two nets are summed. A net that
@@ -383,6 +383,8 @@ proc merge::main {hierText schematicText cell} {
             dict lappend groups $owner $element
         } elseif {$kind eq "r"} {
             error "merge: a resistor in an extraction without resistance: [dict get $element name]"
+        } elseif {[llength [lsort -unique [dict get $element nodes]]] == 1} {
+            incr dropped
         } else {
             lappend others $element
         }

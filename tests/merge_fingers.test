@@ -110,7 +110,7 @@ test merge-fingers-15 {a count of copies that differs from the schematic's m fai
     merge::main [merge_case merge_fingers_copies.spice] [merge_case merge_fingers_copies_wrong_m.spice] bank
 } -returnCodes error -result {merge: xd has 3 copies drawn and m=4 in the schematic}
 
-test merge-fingers-16 {an instance drawn in parts NAME_K is one device of all their fingers} -body {
+test merge-fingers-16 {an instance drawn in parts NAME_K is one device of all their fingers, a shorted dummy goes} -body {
     set devices [merge_devices [merge::main [merge_case merge_fingers_parts.spice] [merge_case merge_fingers_parts_schematic.spice] half]]
     set xp [dict get $devices xp]
     list [dict keys $devices] [lrange $xp 0 4] [near [merge_param $xp w] 40e-6 1e-9] [merge_param $xp ng] \
