@@ -10,7 +10,9 @@
 # with the extracted junction areas and perimeters summed, so that it keeps one
 # mismatch draw as the schematic's instance has. Where the schematic draws the
 # fingers as instances of their own (the sampler's replicas), each finger stays a
-# device. Devices with every terminal on one net (dummies) are left out, as LVS
+# device. An instance drawn in parts NAME_1 ... NAME_K becomes one device of all
+# their fingers, and the copies NAME_1 ... NAME_M of an instance with m=M one
+# device with m. Devices with every terminal on one net (dummies) are left out, as LVS
 # leaves them out. Every transistor gets pre_layout=0, as in signoff's own
 # extraction: the kit then leaves out the overlap and fringe capacitance that the
 # extracted capacitors already hold. Every capacitance is kept, moved onto the
