@@ -24,7 +24,7 @@ The NMOS row holds, from left to right, the standby and start-up devices and the
 - The outputs follow the pair on its right rather than being interleaved with it, so xoc sits about 26 um from xmn1. Over that distance a gradient adds little against the random mismatch of a 4 um by 2 um device (about 2.5 mV of VT sigma).
 - The PMOS mirror xmp1 and xmp2 (8 um by 2 um, one finger each) stand side by side, 5.8 um apart between centres, with a dummy of the same size at each end.
 - xres (rppd, 1 um by 36.5 um, no bends) stands between dummy_r1 and dummy_r2 of the same size, at a pitch of 3.34 um, each in its own ptap ring. Both ends of each dummy are tied to its ring (vss), and the lower end of xres is tied to its ring as well. EXTBlock is added over each resistor after Magic writes the GDS, because Magic leaves it out.
-- Dummies have every terminal on their rail, so LVS and the merge leave the transistor dummies out. The merge keeps the two dummy resistors as shorted devices (all three terminals on vss), which carry no current.
+- Dummies have every terminal on their rail, so LVS and the merge leave them out, the two dummy resistors (all three terminals on vss) as well as the transistors.
 
 ## Narrow devices
 
@@ -36,7 +36,7 @@ Devices under 2 um wide have one finger and no room for separate drain and sourc
 |---|---|---|
 | Cell area | 3643.2 um2 (91.6 um by 39.8 um) | `bias_cell.area_um2` in build/signoff/bias_cell/report.json |
 | Devices, flat Magic extraction | 30 (23 transistor fingers, 4 transistor dummies, 3 rppd) | X lines of build/signoff/bias_cell/cells/bias_cell/flat.spice |
-| Devices, merged netlist | 23 (20 transistors, xres, 2 shorted dummy resistors) | header of build/merged/bias_cell.spice |
+| Devices, merged netlist | 21 (20 transistors and xres) | header of build/merged/bias_cell.spice |
 | Wiring capacitance | 166.2 fF | `bias_cell.wiring_fF`, pex check of the same run |
 
 The rows need about 34 um of height, and the 36.5 um resistor sets the cell's 39.8 um.
