@@ -125,11 +125,4 @@ xrcn cn1 ngate vss rppd w=2u l=1u
 xzr out zn vss rppd w=30u l=1.5u $ 15 ohm
 xzc zn vss cap_cmim w=30u l=30u m=151 $ 205 pF, the kit's MIM is at most 30 um a side
 
-* WIRE LOADS
-xcw1 out vss cparasitic c=200f
-xcw2 pgate vss cparasitic c=50f
-xcw3 ngate vss cparasitic c=50f
-xcw4 sp2 vss cparasitic c=20f
-xcw5 sn2 vss cparasitic c=20f
-
 .ends linear_amplifier
