@@ -281,8 +281,9 @@ set band_right [expr {max($cursor(top), $cursor(bottom))}]
 # Ten instances a side of the sampler's replica finger (10 um at 0.5 um, gates
 # upright as in the sampler), PMOS above NMOS with the three buses between them.
 # Drains and sources leave towards the buses on straps 0.5 um wide, sources
-# landing on the nearer supply bus and drains passing under it to out. Each gate
-# is taken from every finger on the far side of its row.
+# landing on the nearer supply bus and drains passing under it to out, each on
+# the edge of its bus where it enters. Each gate is taken from every finger on
+# the far side of its row.
 set output_left [expr {$column_width + 2.0}]
 set output_pitch 15.76  ;# n-wells of the PMOS row just touch
 set output_count 10
@@ -331,10 +332,9 @@ proc output_device {name kind cx cy side near far} {
         } else {
             lassign $far y1 y2
         }
-        set end [expr {$side > 0 ? max($y1, $y2) - 0.1 : min($y1, $y2) + 0.1}]
-        rect metal2 [expr {$x - $left}] $inner [expr {$x + $right}] $end
-        set land [expr {$side > 0 ? max($y1, $y2) - 2.8 : min($y1, $y2) + 2.8}]
-        cut via2 [expr {$x - $left + 0.05}] $land [expr {$x + $right - 0.05}] [expr {$end - $side * 0.1}]
+        set edge [expr {$side > 0 ? min($y1, $y2) : max($y1, $y2)}]
+        rect metal2 [expr {$x - $left}] $inner [expr {$x + $right}] [expr {$edge + $side * 2.9}]
+        cut via2 [expr {$x - $left + 0.05}] [expr {$edge + $side * 0.2}] [expr {$x + $right - 0.05}] [expr {$edge + $side * 2.8}]
     }
 
     # ring to the nearer bus
@@ -343,10 +343,9 @@ proc output_device {name kind cx cy side near far} {
     square metal1 $rx $ry 0.15
     square via1 $rx $ry 0.1
     lassign $near y1 y2
-    set end [expr {$side > 0 ? max($y1, $y2) - 0.1 : min($y1, $y2) + 0.1}]
-    rect metal2 [expr {$rx - 0.15}] [expr {$ry - $side * 0.15}] [expr {$rx + 0.15}] $end
-    set land [expr {$side > 0 ? max($y1, $y2) - 1.0 : min($y1, $y2) + 1.0}]
-    cut via2 [expr {$rx - 0.1}] $land [expr {$rx + 0.1}] [expr {$end - $side * 0.1}]
+    set edge [expr {$side > 0 ? min($y1, $y2) : max($y1, $y2)}]
+    rect metal2 [expr {$rx - 0.15}] [expr {$ry - $side * 0.15}] [expr {$rx + 0.15}] [expr {$edge + $side * 1.1}]
+    cut via2 [expr {$rx - 0.1}] [expr {$edge + $side * 0.2}] [expr {$rx + 0.1}] [expr {$edge + $side * 1.0}]
 }
 
 for {set i 0} {$i < $output_count} {incr i} {
