@@ -305,7 +305,8 @@ set gate_n [expr {$row_n - 6.0}]
 
 # side is +1 where the straps leave upwards (NMOS), -1 downwards (PMOS)
 proc output_device {name kind cx cy side near far} {
-    global output_left output_right
+    global bus_width
+    set land [expr {$bus_width / 2.0 - 1.3}]  ;# via2 stops short of the via3 and via4 rows
     set pitch 0.88
     set x0 [expr {$cx - 6.6}]
     box values [snap [expr {$cx - 7.11}]] [snap [expr {$cy - 5.59}]] [snap [expr {$cx - 7.11}]] [snap [expr {$cy - 5.59}]]
@@ -333,8 +334,8 @@ proc output_device {name kind cx cy side near far} {
             lassign $far y1 y2
         }
         set edge [expr {$side > 0 ? min($y1, $y2) : max($y1, $y2)}]
-        rect metal2 [expr {$x - $left}] $inner [expr {$x + $right}] [expr {$edge + $side * 2.9}]
-        cut via2 [expr {$x - $left + 0.05}] [expr {$edge + $side * 0.2}] [expr {$x + $right - 0.05}] [expr {$edge + $side * 2.8}]
+        rect metal2 [expr {$x - $left}] $inner [expr {$x + $right}] [expr {$edge + $side * ($land + 0.1)}]
+        cut via2 [expr {$x - $left + 0.05}] [expr {$edge + $side * 0.2}] [expr {$x + $right - 0.05}] [expr {$edge + $side * $land}]
     }
 
     # ring to the nearer bus
@@ -358,7 +359,7 @@ for {set i 0} {$i < $output_count} {incr i} {
 rect metal2 [expr {$output_left - 10.0}] [expr {$gate_p - 0.3}] [expr {$output_right - 1.0}] [expr {$gate_p + 0.3}]
 rect metal2 [expr {$output_left - 19.0}] [expr {$gate_n - 0.3}] [expr {$output_right - 1.0}] [expr {$gate_n + 0.3}]
 
-# buses, metal3 to metal5. Straps land on metal3 along the bus edges, and the
+# buses, metal3 to metal5. Straps land on metal3 from the bus edges, and the
 # middle of each bus carries the via3 and via4 rows.
 foreach {net top bottom} [list avdd $avdd_top $avdd_bottom out $out_top $out_bottom vss $vss_top $vss_bottom] {
     set left [expr {$output_left - 0.5}]
@@ -367,8 +368,8 @@ foreach {net top bottom} [list avdd $avdd_top $avdd_bottom out $out_top $out_bot
         rect $layer $left $bottom $right $top
     }
     set middle [expr {($top + $bottom) / 2.0}]
-    cut via3 [expr {$left + 0.3}] [expr {$middle - 2.9}] [expr {$right - 0.3}] [expr {$middle - 0.2}]
-    cut via4 [expr {$left + 0.3}] [expr {$middle + 0.2}] [expr {$right - 0.3}] [expr {$middle + 2.9}]
+    cut via3 [expr {$left + 0.3}] [expr {$middle - 1.2}] [expr {$right - 0.3}] [expr {$middle - 0.2}]
+    cut via4 [expr {$left + 0.3}] [expr {$middle + 0.2}] [expr {$right - 0.3}] [expr {$middle + 1.2}]
     set bus($net) [list $bottom $top $middle]
 }
 
