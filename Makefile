@@ -8,7 +8,7 @@ export PDK_ROOT
 
 .PHONY: all build envelope model layout plots datasheet-plots datasheet test bench papr signoff crossed mismatch clean
 
-DRAWN   := current_sampler current_comparator bias_cell
+DRAWN   := current_sampler current_comparator bias_cell linear_amplifier
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: build model layout test
