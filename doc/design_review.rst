@@ -347,18 +347,31 @@ ground renamed, before any fix.
      - Kelvin taps from the output pair's source straps for the replicas'
        sources, within 0.5 mV at 30 mA. The switching stage has a ground pin
        of its own (pvss).
-     - Later: an rc extraction of the assembled amplifier and sampler, once
-       the top level is drawn, and hand figures in the layout notes.
+     - Now: hand figures from the drawn widths in the layout notes of the
+       amplifier and the switching stage (doc/layout_linear_amplifier.md,
+       doc/layout_switching_stage.md), with the Kelvin tap points on the
+       output pair's source straps. Later: an rc extraction of the assembled
+       amplifier and sampler, listed in signoff/pending
+       (sampler_ratio_kelvin_rc).
    * - W5
      - Figures read devices by name inside blocks still to be drawn (the bias
        guard, the switch currents, the output pair in the step bench). The
        sign-off renumbers extracted devices, so drawing a block would void
        every run that reads one.
      - serious
-     - Each such figure moves to a labelled net or a supply or board current
-       before its block is drawn, checked against its old value.
-     - Later: with the drawing of the amplifier, switching stage and bias
-       cell.
+     - The failing case needs signoff's own extraction, which numbers the
+       devices. The sign-off simulates the project's extraction instead,
+       which writes each merged device under its schematic instance's name
+       (xoa, xpsw, xnsw, xmop1 to xmon10), so the probes stay on the devices
+       they read. No port or supply current gives the switch currents or the
+       output pair's halves apart from the drivers' and capacitors' currents,
+       so moving them would have changed the figures. A unit test checks
+       after make layout that every device probe of the benches resolves in
+       the netlist that the sign-off simulates for its block.
+     - Now: tests/probes.test; the bias guard at tt read 19.94 uA on the
+       extracted bias cell as on its schematic, and the ripple bench's
+       dead-time and shoot-through figures at tt were met on the extracted
+       amplifier and bias cell.
    * - W6
      - Sleeping from 2.4 V into a light load, the grounded switch leaves the
        coil against the load's 20 pF and the snubber's 205 pF. out rings to

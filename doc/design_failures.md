@@ -57,6 +57,19 @@ signoff/babtrack.toml BENCH` runs of that bench.
   capacitor of the switching stage were larger. Both are now split with m at
   the same value.
 
+### Drawing the amplifier
+
+- **Miller nets shorted to the output gates.** The resistor routine taken from
+  the sampler brought the lower end of an rppd back through its own Metal2
+  contact bar whenever the resistor was wider than 1 um, which shorted cp1 to
+  pgate and cn1 to ngate (LVS). The return path now clears the bar by 0.3 um.
+- **Metal2 spacing on the 0.4 um switches (M2.b, 14 errors).** The gate strap
+  came 0.19 um from the drain and source straps. Those single-finger devices
+  now bring drain and source out of the ring on Metal2 before turning to the
+  channel.
+- **Via1 end enclosure in the output rows (M2.c1, 320 errors).** The gate and
+  ring straps ended flush with their vias. They now start 0.15 um past them.
+
 ## Current sampler and comparator
 
 - **No operating point for the sampler bench.** The comparator latch and the
@@ -267,6 +280,24 @@ signoff/babtrack.toml BENCH` runs of that bench.
   from avdd with its gate on gnd, and a wiring slip left it off while the
   operating point still came out running. The pull-up now runs from vbp to
   the start-up node with its gate on vbn, and draws under 100 nA.
+
+### Drawing the bias cell
+
+- **Stubs of the two rows crossed.** Both device rows first reached the
+  channel on Metal3, so NMOS stubs going up met PMOS stubs coming down, which
+  shorted ib_amp, ib_smp and vss and failed M3.b. The PMOS stubs now run on
+  Metal4, the tracks were reordered, and the script stops if a PMOS landing pad
+  comes within spacing of an NMOS stub.
+- **Gate contacts on one side only broke DRC.** The generator then failed the
+  pSD enclosure and spacing rules on the narrow devices. They have gate
+  contacts on both sides again, with one via stack and stub a diffusion column.
+- **No room for column vias on xsp (0.3 um wide).** The generator's gate rows
+  covered its diffusion columns on Metal1 and Metal2 (M1.d, V1.c1, M2.b). xsp is
+  generated without gate vias, each column takes a bare Via1 on a small Metal1
+  pad, and the gate is taken from the middle of its row.
+- **Floating PMOS dummies.** Their stub had a Via3 at one end only, so gate and
+  drain were open and the merge kept them as devices. Every strap now has its
+  Via3.
 
 ## Standby
 
