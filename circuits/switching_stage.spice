@@ -67,8 +67,4 @@ xnsw sw ngate pvss pvss sg13_hv_nmos w=2400u l=0.45u ng=240 $ 0.81 ohm at ss_hot
 * fingers carries about 35 ohm of gate resistance in the kit's model.
 xdecap pvss pvdd pvss pvss sg13_hv_nmos w=10u l=10u ng=1 m=680 $ 300 pF, 68000 um2 of gate
 
-* WIRE LOADS
-xcwp pgate pvss cparasitic c=200f
-xcwn ngate pvss cparasitic c=100f
-xcws sw pvss cparasitic c=300f
 .ends switching_stage
