@@ -77,9 +77,10 @@ proc riser {net x start} {
 # One generated transistor in its own tap ring (the bulk terminal), fingers
 # alternating drain and source from the left, gates joined by the kit's bars. Each
 # finger and the gate go straight to the channel. The gate strap leaves between the
-# first two fingers, whose straps stand 30 nm aside from their fingers, because at
-# the 0.78 um pitch of a 0.4 um PMOS three centred straps leave 0.19 um gaps
-# against the 0.21 um of M2.b.
+# first two fingers. At the 0.78 um pitch of a 0.4 um PMOS three centred straps
+# leave 0.19 um gaps against the 0.21 um of M2.b, so there the straps of those two
+# fingers stand 30 nm aside and overlap the kit's finger metal by 0.4 um, which
+# keeps their jogs apart (M2.a).
 proc mos {name kind w l nf drain gate source bulk} {
     global channel_bottom
     set margin [expr {$kind eq "pmos" ? 0.77 : 0.46}]
@@ -103,9 +104,14 @@ proc mos {name kind w l nf drain gate source bulk} {
 
     set terminals {}
     for {set k 0} {$k <= $nf} {incr k} {
-        set shift [expr {$k == 0 ? -0.03 : ($k == 1 ? 0.03 : 0.0)}]
+        set shift 0.0
+        set inset 0.1
+        if {$pitch < 0.82 && $k < 2} {
+            set shift [expr {$k == 0 ? -0.03 : 0.03}]
+            set inset 0.4
+        }
         lappend terminals [expr {$k % 2 ? $source : $drain}] [expr {$x0 + $k * $pitch + $shift}] \
-            [expr {$cy + $side * ($w / 2.0 - 0.1)}]
+            [expr {$cy + $side * ($w / 2.0 - $inset)}]
     }
 
     # gate bar on the channel side, widened for a via between the first two fingers
@@ -428,6 +434,7 @@ for {set r 0} {$r < $decapRows} {incr r} {
 
 set pvddPlateBottom -1.0
 set splitY -12.0
+set decapStripes {}
 for {set c 0} {$c < $decapColumns} {incr c} {
     set xl [expr {$decapLeft + $c * $decapPitchX}]
     foreach {net offset} {pvdd 2.0 pvss 7.4} {
@@ -454,11 +461,7 @@ for {set c 0} {$c < $decapColumns} {incr c} {
             cut via4 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
             cut via5 [expr {$x1 + 0.4}] [expr {$y1 + 0.4}] [expr {$x2 - 0.4}] [expr {$y2 - 0.4}]
         }
-        if {$net eq "pvdd"} {
-            cut via6 [expr {$x1 + 0.05}] [expr {$splitY + 1.8}] [expr {$x2 - 0.05}] [expr {$decapTop}]
-        } else {
-            cut via6 [expr {$x1 + 0.05}] [expr {$decapBottom}] [expr {$x2 - 0.05}] [expr {$splitY - 1.8}]
-        }
+        lappend decapStripes $net [expr {$x1 + 0.05}] [expr {$x2 - 0.05}]
     }
 }
 
@@ -466,28 +469,62 @@ for {set c 0} {$c < $decapColumns} {incr c} {
 # TopMetal1 stripes over the switches: sw from the lowest NMOS row to the highest
 # PMOS row, pvdd over the PMOS rows and pvss over the NMOS rows. TopMetal2 carries
 # pvdd above the channel's height, pvss below it and sw in a band between them.
+# The upper pvdd and lower pvss plates over the decoupling array meet the others
+# through its own stripes.
 set swBandBottom [expr {$channel_bottom + 1.5}]
 set swBandTop -3.0
 set pvssPlateTop [expr {$channel_bottom - 0.5}]
 set plateTop [expr {max($pmosTop, $decapTop) + 1.0}]
 set plateBottom [expr {min($nmosBottom, $decapBottom) - 1.0}]
+
+# TopMetal2 wider than 30 um needs slits (Slt.c), so each plate is drawn as strips
+# of at most 28 um with 2.5 um between them, and TopVia2 lands only under a strip.
+array set strips {}
+proc plate {net x1 y1 x2 y2} {
+    global strips
+    set count [expr {int(ceil(($y2 - $y1 + 2.5) / 30.5))}]
+    set height [expr {($y2 - $y1 - ($count - 1) * 2.5) / $count}]
+    for {set k 0} {$k < $count} {incr k} {
+        set low [expr {$y1 + $k * ($height + 2.5)}]
+        rect metal7 $x1 $low $x2 [expr {$low + $height}]
+        lappend strips($net) [list $x1 $low $x2 [expr {$low + $height}]]
+    }
+}
+proc topvia2 {net x1 y1 x2 y2} {
+    global strips
+    foreach strip $strips($net) {
+        lassign $strip left low right high
+        if {$x1 < $left || $x2 > $right} continue
+        set bottom [expr {max($y1, $low)}]
+        set top [expr {min($y2, $high)}]
+        if {$top - $bottom >= 1.9} {cut via6 $x1 $bottom $x2 $top}
+    }
+}
+plate sw [expr {$switchLeft - 1.0}] $swBandBottom [expr {$switchRight + 1.0}] $swBandTop
+plate pvdd $driverEnd $pvddPlateBottom [expr {$decapRight + 1.0}] $plateTop
+plate pvdd [expr {$decapLeft - 1.0}] [expr {$splitY + 1.25}] [expr {$decapRight + 1.0}] [expr {$pvddPlateBottom - 2.5}]
+plate pvss $driverEnd [expr {$nmosBottom - 1.0}] [expr {$decapLeft + 1.0}] $pvssPlateTop
+plate pvss [expr {$decapLeft - 1.0}] $plateBottom [expr {$decapRight + 1.0}] [expr {$splitY - 1.25}]
+
 foreach x $swStripes {
     rect metal6 $x [expr {$nmosBottom - 0.3}] [expr {$x + 6.0}] [expr {$pmosTop + 0.3}]
-    cut via6 [expr {$x + 0.5}] [expr {$swBandBottom + 0.5}] [expr {$x + 5.5}] [expr {$swBandTop - 0.5}]
+    topvia2 sw [expr {$x + 0.5}] [expr {$swBandBottom + 0.5}] [expr {$x + 5.5}] [expr {$swBandTop - 0.5}]
 }
 foreach x $supplyStripes {
     rect metal6 $x -0.5 [expr {$x + 6.0}] [expr {$pmosTop + 0.3}]
-    cut via6 [expr {$x + 0.5}] [expr {$pvddPlateBottom + 0.5}] [expr {$x + 5.5}] [expr {$pmosTop - 0.5}]
+    topvia2 pvdd [expr {$x + 0.5}] [expr {$pvddPlateBottom + 0.5}] [expr {$x + 5.5}] [expr {$pmosTop - 0.5}]
     if {$x + 6.0 <= $switchLeft + 67.4} {
         rect metal6 $x [expr {$nmosBottom - 0.3}] [expr {$x + 6.0}] [expr {$channel_bottom - 0.5}]
-        cut via6 [expr {$x + 0.5}] [expr {$nmosBottom + 0.5}] [expr {$x + 5.5}] [expr {$pvssPlateTop - 0.5}]
+        topvia2 pvss [expr {$x + 0.5}] [expr {$nmosBottom + 0.5}] [expr {$x + 5.5}] [expr {$pvssPlateTop - 0.5}]
     }
 }
-rect metal7 [expr {$switchLeft - 1.0}] $swBandBottom [expr {$switchRight + 1.0}] $swBandTop
-rect metal7 $driverEnd $pvddPlateBottom [expr {$decapRight + 1.0}] $plateTop
-rect metal7 [expr {$decapLeft - 1.0}] [expr {$splitY + 1.25}] [expr {$decapRight + 1.0}] $plateTop
-rect metal7 $driverEnd $plateBottom [expr {$decapRight + 1.0}] $pvssPlateTop
-rect metal7 [expr {$decapLeft - 1.0}] $plateBottom [expr {$decapRight + 1.0}] [expr {$splitY - 1.25}]
+foreach {net x1 x2} $decapStripes {
+    if {$net eq "pvdd"} {
+        topvia2 pvdd $x1 [expr {$splitY + 1.8}] $x2 $decapTop
+    } else {
+        topvia2 pvss $x1 $decapBottom $x2 [expr {$splitY - 1.8}]
+    }
+}
 
 # sw from the channel to its first stripe
 set y $row(sw)
@@ -531,10 +568,9 @@ label pwm c metal3
 findlabel pwm
 port make 1
 set order 2
-foreach {net x y} [list sw [expr {$switchLeft + 40.0}] [expr {($swBandBottom + $swBandTop) / 2.0}] \
-        pvdd [expr {$switchLeft + 40.0}] [expr {$pmosTop / 2.0}] \
-        pvss [expr {$switchLeft + 40.0}] [expr {($nmosBottom + $pvssPlateTop) / 2.0}]] {
-    square metal7 $x $y 1.0
+foreach net {sw pvdd pvss} {
+    lassign [lindex $strips($net) 0] left low right high
+    square metal7 [expr {$switchLeft + 40.0}] [expr {($low + $high) / 2.0}] 1.0
     label $net c metal7
     findlabel $net
     port make $order
