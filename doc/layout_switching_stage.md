@@ -122,11 +122,14 @@ into 25 ohm and 100 nF at 1.6 V (64 mA), three periods of 100 ns after a first
 one, with the coil started at the load's current. It reads the time a period
 that sw spends below -0.4 V while pwm is low.
 
+Values from `build/signoff/switching_stage/spec/values.csv` of the passing
+`signoff run signoff/switching_stage.toml`, on the merged extraction:
+
 | Corner | Dead time on the extracted stage |
 |---|---|
-| tt | TT_NS ns |
-| ss_cold | SSC_NS ns |
-| ss_hot | SSH_NS ns |
-| ff_cold | FFC_NS ns |
+| tt | 0.48 ns |
+| ss_cold | 0.57 ns |
+| ss_hot | 0.79 ns |
+| ff_cold | 0.32 ns |
 
 The bar is 2 ns, that of the whole circuit's falling_edge_dead_time row.
