@@ -8,7 +8,7 @@ export PDK_ROOT
 
 .PHONY: all build envelope model layout plots datasheet-plots datasheet test bench papr signoff crossed mismatch clean
 
-DRAWN   := current_sampler current_comparator bias_cell linear_amplifier
+DRAWN   := current_sampler current_comparator bias_cell linear_amplifier switching_stage
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: build model layout test
@@ -155,9 +155,12 @@ doc/plot_two_tone.png: $(TWO_TONE) build/two_tone/transistors_spectrum.dat scrip
 # The rows of doc/datasheet.md and README.md from the values of the last signoff
 # run of each configuration, and the datasheet's model table from that run's
 # model bench
-SOURCES := signoff/babtrack.toml build/signoff/babtrack/spec/values.csv "schematic with the drawn core" \
+SOURCES := signoff/babtrack.toml build/signoff/babtrack/spec/values.csv "extracted core" \
            signoff/current_sampler.toml build/signoff/current_sampler/spec/values.csv "extracted sampler" \
-           signoff/current_comparator.toml build/signoff/current_comparator/spec/values.csv "extracted comparator"
+           signoff/current_comparator.toml build/signoff/current_comparator/spec/values.csv "extracted comparator" \
+           signoff/linear_amplifier.toml build/signoff/linear_amplifier/spec/values.csv "extracted amplifier" \
+           signoff/switching_stage.toml build/signoff/switching_stage/spec/values.csv "extracted switching stage" \
+           signoff/bias_cell.toml build/signoff/bias_cell/spec/values.csv "extracted bias cell"
 
 # The sign-off runs the transistors' sine at tt only, so the model table comes from
 # make model-corners.

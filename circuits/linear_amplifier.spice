@@ -110,10 +110,13 @@ xsref nref en_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ NMOS tails and sinks of
 
 * COMPENSATION
 * Most of the Miller capacitance goes to ngate. The NMOS side has twice the gm of the
-* PMOS side, and an even split costs about 3 degrees of margin at ff_cold.
+* PMOS side, and an even split costs about 3 degrees of margin at ff_cold. The drawn
+* output gates carry about 0.4 pF of wiring each, and 4.4 pF rather than 3.8 pF on
+* ngate gives back the wake-up overshoot that they cost; 5.1 pF would raise the output
+* impedance at 10 MHz past 1.4 ohm on ss_hot.
 xccp out cp1 cap_cmim w=20u l=20u $ 0.6 pF
 xrcp cp1 pgate vss rppd w=2u l=1u
-xccn out cn1 cap_cmim w=29u l=29u m=3 $ 3.8 pF
+xccn out cn1 cap_cmim w=27u l=27u m=4 $ 4.4 pF
 xrcn cn1 ngate vss rppd w=2u l=1u
 
 * OUTPUT SNUBBER

@@ -230,9 +230,10 @@ mos xstail pmos 1 0.4 1 ntail en avdd avdd
 
 # Miller capacitors at the right end, top plates on out
 capacitor xccp 20 out cp1
-capacitor xccn_1 29 out cn1
-capacitor xccn_2 29 out cn1
-capacitor xccn_3 29 out cn1
+capacitor xccn_1 27 out cn1
+capacitor xccn_2 27 out cn1
+capacitor xccn_3 27 out cn1
+capacitor xccn_4 27 out cn1
 
 # NMOS ROW
 mos xm26 nmos 10 0.5 4 pgate vabn ngate vss

@@ -59,6 +59,24 @@ signoff/babtrack.toml BENCH` runs of that bench.
 
 ### Drawing the amplifier
 
+- **wake_overshoot missed on the drawn amplifier.** With its own extraction the
+  output gates carry about 0.4 pF of wiring each (0.05 pF was estimated) and
+  the fold nodes about 0.25 pF (0.02 pF), so the amplifier's large-signal
+  settling overshoots more. Waking from standby at ff_cold with 20 pF alone,
+  out rose to 177 mV above the 2.4 V envelope against 160 mV (158.7 mV on the
+  schematic amplifier); the light-load phase margin fell from 47.8 to 45.2 deg.
+  Figures from `signoff sim signoff/babtrack.toml standby --corner ff_cold
+  --at rload=1e9`, linear_ac at ss_hot and stability at ff_cold, with the
+  other blocks drawn:
+  - first attempt, ngate's Miller capacitance from 3.8 to 5.1 pF: 131 mV and
+    50.6 deg, but the output impedance at 10 MHz rose to 1.47 ohm on ss_hot
+    against 1.4;
+  - second, the snubber's resistor back to 20 ohm: 163 mV, and the light-load
+    margin fell to 44.1 deg;
+  - third, 4.4 pF (four 27 um capacitors): 153 mV and 1.38 ohm. This is what
+    is drawn. Both rows are met with little margin, and the output impedance
+    bounds the capacitance from above (4.56 pF gave 1.40 ohm).
+
 - **Miller nets shorted to the output gates.** The resistor routine taken from
   the sampler brought the lower end of an rppd back through its own Metal2
   contact bar whenever the resistor was wider than 1 um, which shorted cp1 to
