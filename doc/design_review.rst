@@ -336,7 +336,9 @@ ground renamed, before any fix.
        takes the whole circuit from 389 devices to 226 (doc/extraction.md).
        Bar 200 core-minutes, aim 150.
      - Now: .ci/run prints its wall and CPU time and the time of every
-       bench from its run folders; doc/cpu_time.md.
+       bench from its run folders; doc/cpu_time.md. With all five cells
+       drawn the whole circuit holds 229 devices, and the clean-clone run of
+       5d7466a took 181 core-minutes: the bar is met, the aim of 150 is not.
    * - W4
      - Capacitance-only extraction shows no wire resistance, and the
        replicas share their source nets with the output pair. At 30 mA each

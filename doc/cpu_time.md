@@ -26,11 +26,57 @@ both its wall time and its CPU time at the end.
 - `scripts/cpu_table.tcl` measures one bench, `signoff sim CONFIG BENCH` at
   every corner of its rows, under GNU time, outside CI.
 
-## Now (7d595b8)
+## Now (5d7466a)
+
+The clean-clone run of 5d7466a, with all five cells drawn and simulated from
+the project's own extraction, took 181 core-minutes (10,782 s user and 89 s
+system) and 2376 s of wall time on 8 cores, with nothing else running. Its
+simulations, from `.ci/run`'s own table:
+
+| Configuration | Stage | Bench | Runs | Core-minutes | Seconds a run | Longest run, s |
+|---|---|---|---|---|---|---|
+| babtrack | spec | ripple | 13 | 33.2 | 153 | 207 |
+| babtrack | spec | standby | 12 | 21.7 | 108 | 212 |
+| babtrack | fault one_sided_hysteresis | ripple | 4 | 16.4 | 246 | 274 |
+| babtrack | spec | tracking | 4 | 15.2 | 228 | 273 |
+| babtrack | spec | model | 4 | 12.8 | 192 | 307 |
+| babtrack | fault comparator_bias_doubled | model | 4 | 12.2 | 182 | 271 |
+| babtrack | spec | ripple_bond_wires | 2 | 10.8 | 326 | 334 |
+| babtrack | spec | papr | 1 | 8.9 | 533 | 533 |
+| babtrack | spec | sampler | 76 | 7.8 | 6 | 8 |
+| babtrack | spec | sampler_step | 36 | 6.9 | 12 | 14 |
+| current_sampler | spec | sampler | 60 | 6.2 | 6 | 14 |
+| current_comparator | spec | comparator | 4 | 2.5 | 37 | 41 |
+| babtrack | fault standby_class_ab_unclamped | standby | 4 | 2.2 | 32 | 35 |
+| babtrack | spec | stability | 60 | 1.6 | 2 | 3 |
+| switching_stage | spec | switching_stage | 4 | 0.8 | 12 | 12 |
+| current_comparator | fault runaway_vy_track | comparator | 1 | 0.6 | 35 | 35 |
+| bias_cell | spec | startup | 8 | 0.4 | 3 | 6 |
+| babtrack | spec | quiescent | 1 | 0.3 | 20 | 20 |
+| babtrack | spec | startup | 8 | 0.3 | 2 | 3 |
+| babtrack | spec | linear_ac | 4 | 0.1 | 2 | 2 |
+| linear_amplifier | spec | stability | 4 | 0.1 | 1 | 2 |
+| all | | | 314 | 161.1 | | |
+
+The simulations take 161 of the 181 core-minutes. The other 20 go to the
+build, above all `make layout` (about 6 minutes, most of it Magic's
+hierarchical extraction of the switching stage with its 680 decoupling copies
+and 1040 switch fingers), the unit tests, and signoff's own extractions, DRC
+and LVS of the five cells in their configurations and in the fault copies.
+The whole circuit's spec stage took 991 s of wall time and its faults 662 s.
+
+The bar of 200 core-minutes is met, and the aim of 150 is missed. With the
+sampler and comparator alone drawn (clean-clone run of 7d595b8, table below),
+the same benches took 139 core-minutes of simulation and 141 in all. Drawing
+the amplifier, switching stage and bias cell kept the device count at 229
+(from 226), but added about 5,000 fF of wiring capacitance on the amplifier's
+nets and 19,600 fF on the switching stage's, and the ripple runs now average
+153 s against 137 s.
+
+### Before the last three cells were drawn (7d595b8)
 
 The clean-clone run of 7d595b8 took 141 core-minutes (8,420 s user and 60 s
-system) and 1460 s of wall time on 8 cores, with nothing else running. Its
-simulations, from `.ci/run`'s own table:
+system) and 1460 s of wall time on 8 cores, with nothing else running.
 
 | Configuration | Stage | Bench | Runs | Core-minutes | Seconds a run | Longest run, s |
 |---|---|---|---|---|---|---|
@@ -53,11 +99,6 @@ simulations, from `.ci/run`'s own table:
 | babtrack | spec | startup | 8 | 0.3 | 2 | 3 |
 | babtrack | spec | linear_ac | 4 | 0.1 | 1 | 1 |
 | all | | | 298 | 138.9 | | |
-
-The simulations take 139 of the 141 core-minutes. The build, the layouts and
-the project's extraction, the unit tests, signoff's own extraction, DRC and
-LVS of the two drawn cells take the other two. The whole circuit's spec stage
-took 791 s of wall time and its faults 483 s.
 
 The clean-clone run before it, of 837aff4 on the same machine, took 126
 core-minutes with the same benches, but its model bench stopped early at
@@ -118,11 +159,10 @@ time and the sampler and comparator on Magic's flat extraction.
 The faults, the cells' own configurations, DRC, LVS and the build were not
 measured then. The CI run of 18e4e48 took 2459 s on 8 cores.
 
-## For the drawn blocks
+## Where the next minutes go
 
-The whole circuit's netlists hold 226 devices today, against a budget of 450
-once every block is drawn. A run's CPU time follows its device count, so the
-ripple, standby, tracking and bond-wire benches and the ripple fault (85 of the
-139 core-minutes) grow with every device that the drawn amplifier, switching
-stage and bias cell add beyond their schematics. Extracted wiring capacitance
-adds nodes but few devices.
+The ripple, standby, tracking and bond-wire benches and the ripple fault take
+97 of the 161 core-minutes of simulation. The levers left that keep every
+check are the switching stage's extraction time in `make layout` (the
+decoupling array could be one arrayed cell), and a fault aimed at a shorter
+bench than the ripple runs, which the design review ties to switcher_share.

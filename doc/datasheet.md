@@ -74,17 +74,17 @@ avdd-domain CMOS input and drives MOS gates only.
 
 | Figure | Worst over the corners | Bar |
 |---|---|---|
-| standby current, avdd and pvdd, en low | 0.030 uA (ff_cold) | at most 10 uA |
-| drift of that current over 1 us | 3.2 % (ss_cold) | at most 5 % |
+| standby current, avdd and pvdd, en low | 0.028 uA (ss_hot) | at most 10 uA |
+| drift of that current over 1 us | 3.3 % (ss_cold) | at most 5 % |
 | wake time, en to out within 32 mV of 2.4 V | 0.93 us (ss_hot, 25 ohm; the wake-up itself takes 0.12 us, the rest is the steady ripple's trough) | at most 2 us |
-| wake overshoot above the envelope | 158.7 mV (ff_cold, 20 pF alone) | at most 160 mV |
-| sleep time, en to out below 50 mV | 0.61 us (ff_cold, 25 ohm) | at most 1 us |
-| lowest out after en falls | -101.0 mV (ss_cold, 20 pF alone) | at least -0.3 V |
-| shoot-through during wake-up and sleep | 0.003 mA (tt, 20 pF alone) | at most 1 mA |
+| wake overshoot above the envelope | 152.7 mV (ff_cold, 20 pF alone) | at most 160 mV |
+| sleep time, en to out below 50 mV | 0.60 us (ff_cold, 25 ohm) | at most 1 us |
+| lowest out after en falls | -180.5 mV (ss_cold, 20 pF alone) | at least -0.3 V |
+| shoot-through during wake-up and sleep | 0.0002 mA (tt, 20 pF alone) | at most 1 mA |
 
-Figures from the standby bench in the clean-clone CI run of 7d595b8
-(sampler and comparator from the project's own extraction, the rest
-schematic), at an envelope of 2.4 V with 25 ohm and
+Figures from the standby bench in the clean-clone CI run of 5d7466a (all five
+cells from the project's own extraction, the top level's wires estimated), at
+an envelope of 2.4 V with 25 ohm and
 20 pF and with 20 pF alone. At ff, 85 C and 3.6 V, a crossing outside the
 locked corners, the standby current was 0.31 uA (doc/crossed_corners.md).
 
@@ -106,77 +106,79 @@ Every row of the specification and of the project's own rows is listed
 below, at the four corners. tt is the worst figure at tt over the row's
 levels and currents, Worst is the worst over every corner, and Margin is its
 distance to the nearer bar, negative where the bar is missed. The From column
-says whether a figure comes from the schematic with the drawn core (the
-sampler and comparator as extracted netlists, Magic, capacitance only, and
-the amplifier, switching stage and bias cell as schematics with estimated
-wire loads), from a drawn cell's own extracted netlist, or from the model.
+says whether a figure comes from the extracted core (all five cells as
+extracted netlists, Magic, capacitance only, with the wires between them at
+the top level still estimated loads), from a drawn cell's own configuration,
+or from the model.
 The extracted netlists are the project's own, with each transistor's fingers
 merged into one device as the schematic draws it (extraction.md).
 
 The table is written by `make datasheet` from the values of the last
-`signoff run` of the three configurations. The figures below come from
-`bash .ci/run` in a clean clone of commit 7d595b8 on 2026-12-21, with an
+`signoff run` of the six configurations. The figures below come from
+`bash .ci/run` in a clean clone of commit 5d7466a on 2026-12-21, with an
 empty HOME. Its verdicts were SIGNOFF OPEN for the whole circuit (only
-sampler_step_overshoot open) and SIGNOFF PASS for the sampler and the
-comparator.
+sampler_step_overshoot open) and SIGNOFF PASS for each of the five cells.
 
 <!-- rows: written by scripts/datasheet_rows.tcl, do not edit by hand -->
 | Row | Limit | tt | Worst | Where | Margin | Status | From |
 |---|---|---|---|---|---|---|---|
-| tracking_error | at most 3 % | 0.5419 | 0.6411 | ss_hot | 2.359 | met | schematic with the drawn core |
-| bandwidth | at least 10 MHz | 141.5 | 110.4 | ss_hot | 100.4 | met | schematic with the drawn core |
-| ripple | at most 60 mV | 41.18 | 41.61 | ss_hot venv=1.6 | 18.39 | met | schematic with the drawn core |
-| efficiency | at least 45 % | 71.25 | 68.07 | ff_cold | 23.07 | met | schematic with the drawn core |
-| quiescent_current | at most 8 mA | 6.621 | 6.621 | tt | 1.379 | met | schematic with the drawn core |
-| sampler_ratio_error | -4 to 4 % | 3.874 | 3.874 | tt iout=-0.03, 3sigma of 30 samples | 0.1259 | met | schematic with the drawn core |
-| model_agreement | -0.5 to 0.5 % | 0.0093 | 0.0093 | tt | 0.4907 | met | model, block runs on the schematic with the drawn core |
-| bandwidth_stretch | at least 20 MHz | 141.5 | 110.4 | ss_hot | 90.43 | met (stretch) | schematic with the drawn core |
-| efficiency_stretch | at least 60 % | 71.25 | 71.25 | tt | 11.25 | met (stretch) | schematic with the drawn core |
-| papr_tracking | at most 3 % | 0.6033 | 0.6033 | tt | 2.397 | met | schematic with the drawn core |
-| switcher_share | at least 95 % | 98.47 | 97.38 | ss_hot venv=1.6 | 2.38 | met | schematic with the drawn core |
-| switching_frequency | 5 to 20 MHz | 16.25 | 6.365 | ss_hot venv=2.4 | 1.365 | met | schematic with the drawn core |
-| phase_margin | at least 45 deg | 59.83 | 57.83 | ff_cold venv=2.4 | 12.83 | met | schematic with the drawn core |
-| startup | at most 10 us | 0 | 0 | tt ramp=1e-06 | 10 | met | schematic with the drawn core |
-| ripple_ss_hot_high_supply | at most 60 mV | not run | 45.25 | ss_hot vdd=3.6 venv=1.6 | 14.75 | met | schematic with the drawn core |
-| ripple_bond_wires | at most 60 mV | 40.39 | 42.13 | ff_cold venv=1.6 | 17.87 | met | schematic with the drawn core |
-| standby_current | at most 10 uA | 0.01106 | 0.03023 | ff_cold awake=0 | 9.97 | met | schematic with the drawn core |
-| standby_drift | at most 5 % | 1.871 | 3.242 | ss_cold awake=0 | 1.758 | met | schematic with the drawn core |
-| wake_time | at most 2 us | 0.1151 | 0.9337 | ss_hot awake=1 rload=25 | 1.066 | met | schematic with the drawn core |
-| wake_overshoot | at most 160 mV | 149.2 | 158.8 | ff_cold awake=1 rload=1000000000.0 | 1.195 | met | schematic with the drawn core |
-| sleep_time | at most 1 us | 0.5614 | 0.6059 | ff_cold awake=1 rload=25 | 0.3941 | met | schematic with the drawn core |
-| sleep_undershoot | at least -300 mV | -3.409 | -101 | ss_cold awake=1 rload=1000000000.0 | 199 | met | schematic with the drawn core |
-| standby_shoot_through | at most 1 mA | 0.00296 | 0.00296 | tt awake=1 rload=1000000000.0 | 0.997 | met | schematic with the drawn core |
-| model_tracking_error | at most 3 % | 0.5511 | 0.7012 | ss_hot | 2.299 | met | model, block runs on the schematic with the drawn core |
-| model_efficiency | at least 45 % | 71.48 | 68.14 | ff_cold | 23.14 | met | model, block runs on the schematic with the drawn core |
-| model_switching_frequency_bottom | 5 to 20 MHz | 12.26 | 13.93 | ss_cold | 6.07 | met | model, block runs on the schematic with the drawn core |
-| model_switching_frequency_top | 5 to 20 MHz | 12.02 | 7.054 | ss_hot | 2.054 | met | model, block runs on the schematic with the drawn core |
-| model_switching_frequency_peak | at most 20 MHz | 16.6 | 17.93 | ff_cold | 2.075 | met | model, block runs on the schematic with the drawn core |
-| model_ripple_estimate | 0.67 to 1.5 | 1.022 | 1.022 | tt | 0.352 | met | model, block runs on the schematic with the drawn core |
-| tracking_start_bias | at least 5 uA | 19.93 | 15.39 | ss_cold | 10.39 | met | schematic with the drawn core |
-| tracking_start_error | at most 50 mV | 8.765 | 9.022 | ss_hot | 40.98 | met | schematic with the drawn core |
-| papr_start_bias | at least 5 uA | 19.92 | 19.92 | tt | 14.92 | met | schematic with the drawn core |
-| papr_start_error | at most 50 mV | 7.032 | 7.032 | tt | 42.97 | met | schematic with the drawn core |
-| ripple_start_bias | at least 5 uA | 19.93 | 15.39 | ss_cold venv=1.6 | 10.39 | met | schematic with the drawn core |
-| ripple_start_error | at most 50 mV | 9.423 | 24.95 | ss_hot venv=2.4 | 25.05 | met | schematic with the drawn core |
-| quiescent_start_bias | at least 5 uA | 19.94 | 19.94 | tt | 14.94 | met | schematic with the drawn core |
-| quiescent_start_error | at most 50 mV | 0.06805 | 0.06805 | tt | 49.93 | met | schematic with the drawn core |
-| quiescent_pwm_at_rail | at most 10 % | 0 | 0 | tt | 10 | met | schematic with the drawn core |
-| linear_ac_amplifier_current | at most 2 mA | 0.002711 | 0.00374 | ff_cold | 1.996 | met | schematic with the drawn core |
-| stability_amplifier_current | at most 2 mA | 0.005531 | 0.009714 | ss_hot venv=2.4 | 1.99 | met | schematic with the drawn core |
-| output_impedance | at most 1.4 ohm | 0.9535 | 1.357 | ss_hot | 0.04264 | met | schematic with the drawn core |
-| sampler_range | -10 to 10 % | -0.7949 | 3.029 | ss_hot iout=-0.03 venv=2.4 | 6.971 | met | schematic with the drawn core |
-| sampler_step_overshoot | at most 25 % | 31.89 | 34.95 | ff_cold iout=0 venv=1.6 | -9.955 | missed | schematic with the drawn core |
-| sampler_step_settle | at most 25 ns | 14.64 | 19.34 | ss_hot iout=0 venv=0.8 | 5.661 | met | schematic with the drawn core |
-| falling_edge_dead_time | at most 2 ns | 0.5802 | 1.092 | ss_hot venv=2.4 | 0.9078 | met | schematic with the drawn core |
-| sw_below_ground | at most 5 ns | 2.681 | 4.427 | ss_hot venv=2.4 | 0.5728 | met | schematic with the drawn core |
-| shoot_through | at most 1 mA | 1.915e-6 | 6.331e-06 | ss_hot venv=0.8 | 1 | met | schematic with the drawn core |
-| phase_margin_light_load | at least 45 deg | 49.78 | 47.75 | ff_cold rload=1000000000.0 venv=2.4 | 2.753 | met | schematic with the drawn core |
-| phase_margin_light_load_30ma | at least 45 deg | 32.4 | 28.57 | ff_cold iout=0.03 rload=1000000000.0 venv=0.8 | -16.43 | missed (stretch) | schematic with the drawn core |
+| tracking_error | at most 3 % | 0.5368 | 0.6446 | ss_hot | 2.355 | met | extracted core |
+| bandwidth | at least 10 MHz | 140.8 | 109.7 | ss_hot | 99.73 | met | extracted core |
+| ripple | at most 60 mV | 42.65 | 42.74 | ss_hot venv=1.6 | 17.26 | met | extracted core |
+| efficiency | at least 45 % | 71.53 | 68.81 | ff_cold | 23.81 | met | extracted core |
+| quiescent_current | at most 8 mA | 6.618 | 6.618 | tt | 1.382 | met | extracted core |
+| sampler_ratio_error | -4 to 4 % | 3.618 | 3.618 | tt iout=-0.03, 3sigma of 30 samples | 0.3823 | met | extracted core |
+| model_agreement | -0.5 to 0.5 % | 0.0186 | 0.0186 | tt | 0.4814 | met | model, block runs on the extracted core |
+| bandwidth_stretch | at least 20 MHz | 140.8 | 109.7 | ss_hot | 89.73 | met (stretch) | extracted core |
+| efficiency_stretch | at least 60 % | 71.53 | 71.53 | tt | 11.53 | met (stretch) | extracted core |
+| papr_tracking | at most 3 % | 0.6051 | 0.6051 | tt | 2.395 | met | extracted core |
+| switcher_share | at least 95 % | 98.17 | 97.08 | ss_hot venv=1.6 | 2.082 | met | extracted core |
+| switching_frequency | 5 to 20 MHz | 16.4 | 6.355 | ss_hot venv=2.4 | 1.355 | met | extracted core |
+| phase_margin | at least 45 deg | 60.03 | 57.73 | ff_cold venv=2.4 | 12.73 | met | extracted core |
+| startup | at most 10 us | 0 | 0.08406 | ss_cold ramp=1e-06 | 9.916 | met | extracted core |
+| ripple_ss_hot_high_supply | at most 60 mV | not run | 46.55 | ss_hot vdd=3.6 venv=1.6 | 13.45 | met | extracted core |
+| ripple_bond_wires | at most 60 mV | 42.9 | 44.85 | ff_cold venv=1.6 | 15.15 | met | extracted core |
+| standby_current | at most 10 uA | 0.01211 | 0.02788 | ss_hot awake=0 | 9.972 | met | extracted core |
+| standby_drift | at most 5 % | 1.363 | 3.253 | ss_cold awake=0 | 1.747 | met | extracted core |
+| wake_time | at most 2 us | 0.105 | 0.9313 | ss_hot awake=1 rload=25 | 1.069 | met | extracted core |
+| wake_overshoot | at most 160 mV | 146.6 | 152.7 | ff_cold awake=1 rload=1000000000.0 | 7.287 | met | extracted core |
+| sleep_time | at most 1 us | 0.5624 | 0.603 | ff_cold awake=1 rload=25 | 0.397 | met | extracted core |
+| sleep_undershoot | at least -300 mV | 0.003086 | -180.5 | ss_cold awake=1 rload=1000000000.0 | 119.5 | met | extracted core |
+| standby_shoot_through | at most 1 mA | 0.0002371 | 0.0002371 | tt awake=1 rload=1000000000.0 | 0.9998 | met | extracted core |
+| model_tracking_error | at most 3 % | 0.5553 | 0.7095 | ss_hot | 2.29 | met | model, block runs on the extracted core |
+| model_efficiency | at least 45 % | 71.75 | 68.55 | ff_cold | 23.55 | met | model, block runs on the extracted core |
+| model_switching_frequency_bottom | 5 to 20 MHz | 12.58 | 14.27 | ss_cold | 5.733 | met | model, block runs on the extracted core |
+| model_switching_frequency_top | 5 to 20 MHz | 12.1 | 7.065 | ss_hot | 2.065 | met | model, block runs on the extracted core |
+| model_switching_frequency_peak | at most 20 MHz | 16.84 | 18.21 | ff_cold | 1.787 | met | model, block runs on the extracted core |
+| model_ripple_estimate | 0.67 to 1.5 | 1.001 | 1.001 | tt | 0.331 | met | model, block runs on the extracted core |
+| tracking_start_bias | at least 5 uA | 19.94 | 15.39 | ss_cold | 10.39 | met | extracted core |
+| tracking_start_error | at most 50 mV | 5.359 | 15.66 | ss_cold | 34.34 | met | extracted core |
+| papr_start_bias | at least 5 uA | 19.95 | 19.95 | tt | 14.95 | met | extracted core |
+| papr_start_error | at most 50 mV | 23.18 | 23.18 | tt | 26.82 | met | extracted core |
+| ripple_start_bias | at least 5 uA | 19.93 | 15.39 | ss_cold venv=1.6 | 10.39 | met | extracted core |
+| ripple_start_error | at most 50 mV | 13.68 | 14.47 | ss_cold venv=1.6 | 35.53 | met | extracted core |
+| quiescent_start_bias | at least 5 uA | 19.94 | 19.94 | tt | 14.94 | met | extracted core |
+| quiescent_start_error | at most 50 mV | 0.06804 | 0.06804 | tt | 49.93 | met | extracted core |
+| quiescent_pwm_at_rail | at most 10 % | 0 | 0 | tt | 10 | met | extracted core |
+| linear_ac_amplifier_current | at most 2 mA | 0.00271 | 0.003739 | ff_cold | 1.996 | met | extracted core |
+| stability_amplifier_current | at most 2 mA | 0.005531 | 0.009715 | ss_hot venv=2.4 | 1.99 | met | extracted core |
+| output_impedance | at most 1.4 ohm | 0.9576 | 1.383 | ss_hot | 0.01676 | met | extracted core |
+| sampler_range | -10 to 10 % | -0.7949 | 3.028 | ss_hot iout=-0.03 venv=2.4 | 6.972 | met | extracted core |
+| sampler_step_overshoot | at most 25 % | 31.99 | 34.89 | ff_cold iout=0 venv=1.6 | -9.886 | missed | extracted core |
+| sampler_step_settle | at most 25 ns | 14.6 | 19.35 | ss_hot iout=0 venv=0.8 | 5.649 | met | extracted core |
+| falling_edge_dead_time | at most 2 ns | 0.5933 | 1.116 | ss_hot venv=2.4 | 0.884 | met | extracted core |
+| sw_below_ground | at most 5 ns | 2.798 | 4.656 | ss_hot venv=2.4 | 0.3436 | met | extracted core |
+| shoot_through | at most 1 mA | 2.41e-6 | 7.414e-06 | ss_hot venv=0.8 | 1 | met | extracted core |
+| phase_margin_light_load | at least 45 deg | 49.83 | 47.9 | ff_cold rload=1000000000.0 venv=2.4 | 2.903 | met | extracted core |
+| phase_margin_light_load_30ma | at least 45 deg | 33.39 | 29.24 | ff_cold iout=0.03 rload=1000000000.0 venv=0.8 | -15.76 | missed (stretch) | extracted core |
 | sampler_ratio_error | -4 to 4 % | 3.874 | 3.874 | tt iout=-0.03, 3sigma of 30 samples | 0.1262 | met | extracted sampler |
 | hysteresis_half_width | 126 to 232 uA | 169.1 | 168.5 | ss_cold | 42.5 | met | extracted comparator |
 | hysteresis_center | -64 to 64 uA | 1.974 | 2.063 | ss_hot | 61.94 | met | extracted comparator |
 | comparator_delay_tt | at most 4 ns | 3.65 | 3.65 | tt | 0.35 | met | extracted comparator |
 | comparator_delay | at most 7 ns | 3.65 | 4.088 | ss_hot | 2.912 | met | extracted comparator |
+| amplifier_phase_margin | at least 45 deg | 62.99 | 59 | ff_cold iout=0 rload=25 venv=1.6 | 14 | met | extracted amplifier |
+| stage_falling_dead_time | at most 2 ns | 0.4768 | 0.788 | ss_hot | 1.212 | met | extracted switching stage |
+| bias_startup | at most 10 us | 0 | 0.08406 | ss_cold ramp=1e-06 | 9.916 | met | extracted bias cell |
 <!-- rows: end -->
 
 Rows marked stretch gate nothing. sampler_step_overshoot is missed after

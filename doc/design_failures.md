@@ -292,6 +292,23 @@ signoff/babtrack.toml BENCH` runs of that bench.
   A wider turn-off hold (xpd2p at 160 um) with the clamp gave the same
   shoot-through and was not kept.
 
+### Drawing the switching stage
+
+- **A 243 MB GDS.** The via-stack procedure took its corners in the wrong
+  order and painted stacks over the whole cell. The arguments are in order now.
+- **xnd1n and xnd1s open.** Their 25/3 um finger snapped on the grid, so the
+  kit's finger metal ended 5 nm short of the straps, and the merge stopped
+  with "fingers not in parallel". The straps now start 0.1 um inside the
+  finger.
+- **PMOS gate strap too close (M2.b).** At the 0.78 um pitch of a 0.4 um
+  PMOS, a gate strap between two finger straps leaves 0.19 um against 0.21 um.
+  The two flanking finger straps now stand 30 nm aside, and overlap the kit's
+  finger metal by 0.4 um, after a first shift left 136 Metal2 width errors.
+- **TopMetal2 slit rule.** Plates wider than 30 um need slits, so the plates
+  are strips of at most 28 um with 2.5 um gaps, joined through the TopMetal1
+  stripes, and TopVia2 is placed only inside a strip of its own plate (it had
+  left thin TopMetal2 slivers).
+
 ## Bias cell
 
 - **Start-up leg drawing 1 to 2.3 uA once running.** The first pull-up ran

@@ -1,8 +1,9 @@
 # The project's own extraction of the drawn cells
 
-Every configuration simulates the drawn sampler and comparator from
-`build/merged/CELL.spice`, which `make layout` writes after it draws each
-cell, and which the `extracted` key of each `[[cell]]` names. signoff matches
+Every configuration simulates the five drawn cells (sampler, comparator,
+amplifier, switching stage and bias cell) from `build/merged/CELL.spice`,
+which `make layout` writes after it draws each cell, and which the
+`extracted` key of each `[[cell]]` names. signoff matches
 that netlist against the schematic (LVS) and holds it to at least half of the
 capacitance of its own flat Magic extraction; the rest of its checks (DRC, LVS
 of the GDS) are unchanged.
@@ -33,8 +34,15 @@ iterations. CPU time decides whether CI fits its budget (cpu_time.md).
    - where the schematic draws the fingers as instances of their own (the
      sampler's PMOS and NMOS replicas, three and six of them), each finger stays
      a device;
-   - transistors with all four terminals on one net (the dummies) are left
-     out, as LVS leaves them out;
+   - an instance drawn in parts NAME_1 ... NAME_K (the halves of a
+     common-centroid pair, the rows of a power switch) is one device of all
+     their fingers, and the copies NAME_1 ... NAME_M of an instance with m=M
+     (capacitor banks, the decoupling array) are one device with m;
+   - each device keeps its schematic instance's name, so a bench that reads a
+     device by name (@n.xdut.xbias.xoa) reads the same device in the
+     extraction (tests/probes.test checks every such probe);
+   - devices with every terminal on one net (the dummies) are left out, as
+     LVS leaves them out;
    - every transistor gets `pre_layout=0`, as in signoff's own extracted
      netlists, so that the kit leaves out the overlap and fringe capacitance
      that the extracted capacitors already hold;
@@ -59,6 +67,15 @@ which gave each transistor of several fingers less spread than its schematic ins
 |---|---|---|---|
 | current_sampler | 192 | 67 (53 merged transistors, 9 replica fingers, 3 MIM, 2 rppd; 8 dummies out) | 1566.5 / 1547.7 fF |
 | current_comparator | 54 | 18 (4 dummies out) | 321.9 / 317.8 fF |
+| linear_amplifier | 905 | 76 (70 merged transistors, 3 rppd, 3 MIM banks with m; 8 dummies out) | 5126.7 / 5094.2 fF |
+| switching_stage | 2035 | 38 (the switches in 8 and 3 rows, the 680 decap copies and 4 Miller copies each one device) | 19583.2 / 19620.0 fF |
+| bias_cell | 30 | 21 (6 dummies out, 2 of them resistors) | 195.4 / 166.2 fF |
+
+With the top level's decoupling and its eight wire loads, the whole circuit's
+netlists hold 229 devices against the budget of 450; Magic's flat extraction
+of the same five cells holds 3216. The figures of the three cells drawn last
+come from the clean-clone CI run of 5d7466a, where signoff matched each merged
+netlist against its schematic.
 
 Device counts are those of the netlists that the whole circuit simulates.
 Both capacitances come from the clean-clone CI run of 7d595b8 (signoff's flat

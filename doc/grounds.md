@@ -57,17 +57,22 @@ plane.
 
 | Corner | Ripple | vss bounce | pvss bounce | avdd bounce | pvdd bounce |
 |---|---|---|---|---|---|
-| tt | 40.4 mV | 7.1 mV | 121 mV | 6.5 mV | 121 mV |
-| ff_cold | 42.1 mV | 9.7 mV | 105 mV | 9.4 mV | 105 mV |
+| tt | 42.9 mV | 7.1 mV | 123 mV | 7.0 mV | 123 mV |
+| ff_cold | 44.9 mV | 10.1 mV | 118 mV | 10.0 mV | 119 mV |
 
-These come from the clean-clone CI run of commit 7d595b8 (sampler and
-comparator from the project's own extraction, extraction.md). The run of
-44097bd on Magic's flat extraction gave the same figures within 0.1 mV, except
-the pvss bounce at ff_cold (104 mV). Without bond wires the ripple at 1.6 V in
-the same run is given by the ripple row.
+These come from the clean-clone CI run of commit 5d7466a, with all five cells
+from the project's own extraction (extraction.md) and the top level's wires
+still estimated. With the amplifier, switching stage and bias cell still
+schematics (run of 7d595b8) they were 40.4 and 42.1 mV of ripple, and 121 and
+105 mV of pvss bounce. Without bond wires the ripple at 1.6 V in the same run
+is given by the ripple row. The wires' resistance inside the IP is not
+simulated.
 
-The other three blocks are still schematics with estimated wire loads, and
-the wires' resistance inside the IP is not simulated.
+The drawn switching stage ties its tap rings to pvss and every other cell ties
+its rings to vss, while both sit in the one p-substrate. Each block's own
+extraction keeps the two apart, but an extraction of the assembled top level
+will join vss and pvss through the substrate unless the top level separates
+them. That is left to the top level.
 
 The coil starts without current in this bench, unlike the other whole-circuit
 benches. Its current would have to enter through the pvss wires, whose own

@@ -4,9 +4,9 @@
 
 The amplifier is drawn by `layout/linear_amplifier.tcl` from the kit's
 sg13_hv, rppd and cap_cmim generators, in the same way as the sampler. It is
-508.2 um wide and 513.6 um tall (260,991 um2, the figure
-`linear_amplifier.area_um2` of `signoff run signoff/linear_amplifier.toml` on
-commit 1ab5a50). All coordinates below are in the cell's own um, with x from 0
+273,420 um2 (the figure `linear_amplifier.area_um2` of the clean-clone CI run
+of 5d7466a); it was 508.2 um wide and 513.6 um tall (260,991 um2) on commit
+1ab5a50, before ngate's Miller capacitance became four capacitors of 27 um. All coordinates below are in the cell's own um, with x from 0
 to 508.18 and y from -98.38 to 415.2.
 
 The cell has three bands, bottom up:
@@ -134,8 +134,8 @@ column with zn on its upper bar and out on its lower bar. Out reaches it from
 the out bus through a TopMetal2 trunk 6 um wide, and a second trunk returns the
 bottom plates and xzr's tap ring to the vss bus.
 
-The snubber holds 135,900 um2 of MIM, and the cell 138,823 um2 with the
-Miller capacitors. That is 79 % of the kit's recommended maximum of
+The snubber holds 135,900 um2 of MIM, and the cell 139,216 um2 with the
+Miller capacitors. That is 80 % of the kit's recommended maximum of
 174,800 um2 of MIM per chip (rule MIM.gR, which the sign-off DRC does not run).
 
 Before it was drawn we checked its value against the light-load rows, with
@@ -155,14 +155,17 @@ The smaller snubber would miss phase_margin_light_load (at least 45 deg) by
 
 The finger merge (`make build/merged/linear_amplifier.spice`) gives 76
 devices, as many as the schematic: 70 transistors merged from their fingers,
-three rppd, and three MIM devices with m (xccp, xccn with m = 3, xzc with
-m = 151). No finger is kept apart, 154 capacitor copies are joined by m and 8
-dummies are left out. Magic's flat extraction in the sign-off holds 904
-devices.
+three rppd, and three MIM devices with m (xccp, xccn with m = 4, xzc with
+m = 151). No finger is kept apart, 155 capacitor copies are joined by m and 8
+dummies are left out. Magic's flat extraction in the sign-off holds 905
+devices. ngate's Miller capacitance is four 27 um capacitors (4.4 pF) rather
+than the first 3.8 pF, because the drawn output gates and fold nodes cost the
+wake-up overshoot (design_failures.md).
 
-`signoff run signoff/linear_amplifier.toml -j 2` on commit 1ab5a50 ends in
-SIGNOFF PASS: no DRC error, 76 devices and 10 ports matched by LVS, and the
-row amplifier_phase_margin met on the extracted netlist.
+`signoff run signoff/linear_amplifier.toml` in the clean-clone CI run of
+5d7466a ends in SIGNOFF PASS: no DRC error, 76 devices and 10 ports matched by
+LVS, and the row amplifier_phase_margin met on the extracted netlist (59.0 deg
+at worst, ff_cold).
 
 | Corner | Phase margin at 1.6 V, 25 ohm and 20 pF |
 |---|---|
