@@ -159,7 +159,9 @@ described in `doc/datasheet.md` and `doc/grounds.md`.
 The run above took 2376 s of wall time (40 minutes) on 8 cores and 181
 core-minutes of CPU (10,782 s user and 89 s system), as printed by `.ci/run`
 at its end, against a bar of 200 core-minutes. The aim of 150 is missed since
-the last three cells were drawn (141 core-minutes before). `.ci/run`
+the last three cells were drawn (141 core-minutes before). A second clean-clone
+run, of 8f2a9ef (documents and open items changed since 5d7466a), gave the
+same values and verdicts in 2323 s and 176 core-minutes. `.ci/run`
 also prints the time of every bench from its run folders, and
 `doc/cpu_time.md` keeps that table.
 

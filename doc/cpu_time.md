@@ -65,7 +65,10 @@ and 1040 switch fingers), the unit tests, and signoff's own extractions, DRC
 and LVS of the five cells in their configurations and in the fault copies.
 The whole circuit's spec stage took 991 s of wall time and its faults 662 s.
 
-The bar of 200 core-minutes is met, and the aim of 150 is missed. With the
+A second clean-clone run, of 8f2a9ef, gave the same values in 2323 s and 176
+core-minutes (10,479 s user and 86 s system), which shows the spread between
+two runs of one tree on this machine. The bar of 200 core-minutes is met, and
+the aim of 150 is missed. With the
 sampler and comparator alone drawn (clean-clone run of 7d595b8, table below),
 the same benches took 139 core-minutes of simulation and 141 in all. Drawing
 the amplifier, switching stage and bias cell kept the device count at 229
