@@ -32,9 +32,11 @@ Devices under 2 um wide have one finger and no room for separate drain and sourc
 
 ## Area and extraction
 
+Figures below are from the clean-clone CI runs of 5d7466a and 8f2a9ef (identical values), on the extracted netlists, unless a line says otherwise.
+
 | Figure | Value | Source |
 |---|---|---|
-| Cell area | 3643.2 um2 (91.6 um by 39.8 um) | `bias_cell.area_um2` in build/signoff/bias_cell/report.json |
+| Cell area | 3643.2 um2 (91.6 um by 39.8 um) | `bias_cell.area_um2` in build/signoff/bias_cell/report.json, clean-clone CI runs of 5d7466a and 8f2a9ef |
 | Devices, flat Magic extraction | 30 (23 transistor fingers, 4 transistor dummies, 3 rppd) | X lines of build/signoff/bias_cell/cells/bias_cell/flat.spice |
 | Devices, merged netlist | 21 (20 transistors and xres) | header of build/merged/bias_cell.spice |
 | Wiring capacitance | 166.2 fF | `bias_cell.wiring_fF`, pex check of the same run |

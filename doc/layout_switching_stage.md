@@ -6,7 +6,8 @@ The switching stage is drawn by `layout/switching_stage.tcl` from the kit's
 generators, with hand-placed devices and straight wires. From left to right it
 holds the Miller capacitor, the gate drivers, the two power switches and the
 decoupling array. The cell is 914.3 um wide and 198.5 um high, 181,469 um2
-(figure `switching_stage.area_um2` of `signoff run signoff/switching_stage.toml`),
+(figure `switching_stage.area_um2` of `signoff run signoff/switching_stage.toml`
+in the clean-clone CI runs of 5d7466a and 8f2a9ef),
 of which the decoupling array takes about half.
 
 - The drivers sit in two rows, PMOS above and NMOS below a channel of metal3
@@ -122,8 +123,9 @@ into 25 ohm and 100 nF at 1.6 V (64 mA), three periods of 100 ns after a first
 one, with the coil started at the load's current. It reads the time a period
 that sw spends below -0.4 V while pwm is low.
 
-Values from `build/signoff/switching_stage/spec/values.csv` of the passing
-`signoff run signoff/switching_stage.toml`, on the merged extraction:
+Values from `build/signoff/switching_stage/spec/values.csv` of
+`signoff run signoff/switching_stage.toml` in the clean-clone CI runs of
+5d7466a and 8f2a9ef (identical), on the merged extraction:
 
 | Corner | Dead time on the extracted stage |
 |---|---|
