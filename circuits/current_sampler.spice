@@ -23,8 +23,8 @@ xfloorp dp ib_smp avdd avdd sg13_hv_pmos w=80u l=2u ng=8 $ 40 uA floor
 xcn1 dp vcn an1 vss sg13_hv_nmos w=40u l=0.5u ng=4 $ drain hold, keeps an1 near 0.4 V
 xmn1a an1 gn vss vss sg13_hv_nmos w=60u l=1.2u ng=6 $ 2 x 72 um2 against VT and L mismatch
 xmn1b an1 gn vss vss sg13_hv_nmos w=60u l=1.2u ng=6
-xmn2a an2 gn vss vss sg13_hv_nmos w=60u l=1.2u ng=6
-xmn2b an2 gn vss vss sg13_hv_nmos w=60u l=1.2u ng=6
+xmn2a an2 gno vss vss sg13_hv_nmos w=60u l=1.2u ng=6
+xmn2b an2 gno vss vss sg13_hv_nmos w=60u l=1.2u ng=6
 xcn2 isense vcn an2 vss sg13_hv_nmos w=40u l=0.5u ng=4
 
 * PMOS REPLICA DRAIN EQUALISER
@@ -32,18 +32,24 @@ xcn2 isense vcn an2 vss sg13_hv_nmos w=40u l=0.5u ng=4
 * back through PMOS mirrors, so its drains never meet the low gn node.
 xqp1 qnl1 dp qsp qsp sg13_hv_pmos w=20u l=1u ng=2 $ works for out below 1.9 V
 xqp2 gn out qsp qsp sg13_hv_pmos w=20u l=1u ng=2
-xqpt qsp ib_smp avdd avdd sg13_hv_pmos w=40u l=2u ng=4 $ 20 uA
+xqpt qsp ib_smp avdd avdd sg13_hv_pmos w=120u l=2u ng=12 $ 60 uA, speeds the hold's slow tail
 xqnl1 qnl1 qnl1 vss vss sg13_hv_nmos w=4u l=0.5u ng=1
 xqnl2 gn qnl1 vss vss sg13_hv_nmos w=4u l=0.5u ng=1
 xqn1 qpl1 dp qsn vss sg13_hv_nmos w=10u l=1u ng=1 $ works for out above 1.2 V
 xqn2 qpl2 out qsn vss sg13_hv_nmos w=10u l=1u ng=1
-xqnt qsn vbn vss vss sg13_hv_nmos w=10u l=2u ng=1 $ 20 uA
+xqnt qsn vbn vss vss sg13_hv_nmos w=30u l=2u ng=3 $ 60 uA
 xqpl1 qpl1 qpl1 avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
 xqpl1m gn qpl1 avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
 xqpl2 qpl2 qpl2 avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
 xqpl2m qnl1 qpl2 avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
 xccn gn zn cap_cmim w=28u l=28u $ 1.2 pF
 xrzn zn dp vss rppd w=1u l=1u $ 0.33 kohm, a larger value lowers the feedforward zero
+
+* OUTPUT COPY FILTER
+* The copy's gates hang on 5 kohm from gn, so isense follows the mirror's own pole
+* at about 100 MHz and not the hold loop's peaking near 70 MHz. Without the copy's
+* gates on gn, the Miller capacitor also takes a larger share of the gate node.
+xrfn gn gno vss rppd w=0.5u l=9.6u $ 5 kohm with about 0.4 pF of copy gates
 
 * NMOS REPLICA
 * Six fingers, 1:25, to halve the variance of the device with the larger A_VT.
@@ -69,21 +75,21 @@ xmp1e ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
 xmp1f ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
 xmp1g ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
 xmp1h ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
-xmp2a ap2 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
-xmp2b ap2 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
-xmp2c ap2 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
-xmp2d ap2 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
+xmp2a ap2 gpo avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
+xmp2b ap2 gpo avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
+xmp2c ap2 gpo avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
+xmp2d ap2 gpo avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
 xcp2 isense vcp ap2 ap2 sg13_hv_pmos w=100u l=0.5u ng=10 $ half of xcp1, at its current density
 
 * NMOS REPLICA DRAIN EQUALISER
 xrn1 rpl dn rsn vss sg13_hv_nmos w=10u l=1u ng=1 $ works for out above 1.2 V
 xrn2 gp out rsn vss sg13_hv_nmos w=10u l=1u ng=1
-xrnt rsn vbn vss vss sg13_hv_nmos w=10u l=2u ng=1 $ 20 uA
+xrnt rsn vbn vss vss sg13_hv_nmos w=30u l=2u ng=3 $ 60 uA
 xrpl1 rpl rpl avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
 xrpl2 gp rpl avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
 xrp1 rnl1 dn rsp rsp sg13_hv_pmos w=20u l=1u ng=2 $ works for out below 1.9 V
 xrp2 rnl2 out rsp rsp sg13_hv_pmos w=20u l=1u ng=2
-xrpt rsp ib_smp avdd avdd sg13_hv_pmos w=40u l=2u ng=4 $ 20 uA
+xrpt rsp ib_smp avdd avdd sg13_hv_pmos w=120u l=2u ng=12 $ 60 uA
 xrnl1 rnl1 rnl1 vss vss sg13_hv_nmos w=4u l=0.5u ng=1
 xrnl1m gp rnl1 vss vss sg13_hv_nmos w=4u l=0.5u ng=1
 xrnl2 rnl2 rnl2 vss vss sg13_hv_nmos w=4u l=0.5u ng=1
@@ -91,5 +97,6 @@ xrnl2m rpl rnl2 vss vss sg13_hv_nmos w=4u l=0.5u ng=1
 xccp1 gp zp cap_cmim w=27u l=27u $ 2.2 pF in two halves, the PMOS fold has less gm at the floor
 xccp2 gp zp cap_cmim w=27u l=27u $ the kit's MIM is at most 30 um a side
 xrzp zp dn vss rppd w=1u l=1u $ 0.33 kohm
+xrfp gp gpo vss rppd w=0.5u l=9.6u $ 5 kohm, as xrfn
 
 .ends current_sampler
