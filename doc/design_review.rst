@@ -53,8 +53,10 @@ each case, and says whether that check runs in CI now or comes later.
      - serious
      - Locked row switcher_share (at least 95% of the load's average
        current through the inductor at 1.6 V).
-     - Now: ripple bench at every corner, and the planted fault
-       one_sided_hysteresis, which must fail spec:switcher_share.
+     - Now: ripple bench at every corner. The planted fault
+       one_sided_hysteresis failed switcher_share until it moved to the
+       comparator's own bench for its cost (X6), where it must fail
+       hysteresis_center.
    * - R5
      - The whole-circuit transients have no valid DC operating point, so
        Newton fails or starts from a shoot-through middle state.
@@ -218,8 +220,9 @@ answered with it (doc/model.md).
      - serious
      - The one-sided hysteresis fault patches the comparator's schematic and
        its Magic script, and rebuilds the layout.
-     - Now: the faults check of signoff/babtrack.toml, which must fail
-       switcher_share with the extracted comparator.
+     - Now: the faults check of signoff/current_comparator.toml, which must
+       fail hysteresis_center on the extracted comparator (until X6 it was
+       signoff/babtrack.toml's, failing switcher_share).
    * - V7
      - The replica area is tied to the output pair: 1500 um by 0.5 um over
        N = 50 is 15 um2 a replica, against the 40 um2 that the NMOS
