@@ -111,11 +111,11 @@ speeds the loop's slow tail and brings the settling back to what it was.
 | Sampler, schematic | Worst overshoot | Where | Worst settling | Where | ss_hot, 2.4 V: switching frequency |
 |---|---|---|---|---|---|
 | before | 29.8 % | ff_cold, 1.6 V, 0 mA | 18.9 ns | ss_hot, 0.8 V, 0 mA | 6.39 MHz |
-| copy filter, tails 60 uA | 11.5 % | ss_hot, 1.6 V, 0 mA | 20.3 ns | ss_hot, 0.8 V, 0 mA | 5.91 MHz |
+| copy filter, tails 60 uA | 11.5 % | ss_hot, 1.6 V, 0 mA | 20.3 ns | ss_hot, 0.8 V, 0 mA | 5.84 MHz |
 
 These are hand runs of the sampler_step deck at the four corners, 0.8, 1.6
 and 2.4 V and -30, 0 and +30 mA, with the schematic sampler and every other
 cell from its extraction, and the ripple bench at ss_hot, 2.4 V and 3.0 V
 with the same netlists. The extra pole costs the switching loop about 1 ns of
-delay, so the lowest switching frequency falls by 0.5 MHz. The quiescent
+delay, so the lowest switching frequency falls by 0.55 MHz (5 MHz is its bar). The quiescent
 current grows by 0.16 mA, the four tails' extra current.
