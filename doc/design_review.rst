@@ -420,3 +420,120 @@ ground renamed, before any fix.
      - Now: project row ripple_bond_wires (at most 60 mV at 1.6 V, tt and
        ff_cold) on a bench with two bond wires on every supply and ground
        pin; the bounce of vss and pvss is recorded in doc/grounds.md.
+
+Review of the drawn core
+========================
+
+The drawn core (all five cells extracted) was run in a clean clone, and the
+plan for the sampler and the top level was reviewed with it by hand
+calculation. X2 was confirmed by a sampler run on an extraction with
+resistance. X1, X2 and X6 to X8 are built with the sampler below. X3 to X5
+and X9 belong to the top level, which is not drawn yet, so their fixes are
+planned and their checks come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - A regulated cascode as the sampler's drain hold does not fit the
+       range. With the replica's drain as the cascode's source, a PMOS
+       cascode's gate sits near -0.4 V at 0.8 V on ss_cold and 3.0 V, and an
+       NMOS cascode's near 3.5 V at 2.4 V. A cascode of the mirror's own
+       type puts the signal current back through the loop.
+     - serious
+     - The headroom of every device in both halves was tabulated at 0.8 and
+       2.4 V on ss_cold, and the forms without a loop were judged on it.
+       Each common-gate form works over part of the range only, and the
+       complementary pair of forms that covers it needs about 3.8 mA of fold
+       bias, past the 8 mA quiescent row. The hold stays a loop, and the
+       output copy's gates now hang on 5 kohm from the loop's gate node, so
+       isense follows the copy's own pole and not the loop's peaking
+       (doc/current_sampler.md).
+     - Now: sampler_step_overshoot and sampler_step_settle at every corner,
+       0.8 to 2.4 V and -30 to +30 mA; the headroom table in
+       doc/current_sampler.md.
+   * - X2
+     - The replicas' own source leads carry their whole current, and a
+       capacitance-only extraction takes them as shorts. The first drawn
+       sampler reached its replicas through 0.2 um straps with single via
+       cuts, about 43 ohm (NMOS) and 32 ohm (PMOS), and read -5.1 % and
+       -11.6 % nominal ratio error at tt with resistance against -0.28 % and
+       +0.12 % without.
+     - serious
+     - Replica source leads drawn for at most 0.5 mV at full replica current
+       from their own pins (kelvin_p, kelvin_n), drains and fold sources
+       likewise, and the sampler's own configuration judges its ratio row
+       on an extraction with resistance.
+     - Now: sampler_ratio_error in signoff/current_sampler.toml (rc); the
+       lead table in doc/layout_current_sampler.md.
+   * - X3
+     - An rc check of the Kelvin path on the top level cannot run: the ratio
+       needs an inner net of the top level, the loop closes inside the IP,
+       and rc on the top level puts resistance on every net of its flat
+       extraction.
+     - serious
+     - The top level stays capacitance only. The Kelvin and shared paths are
+       drawn to budget and their resistance given from the drawn geometry at
+       the worst sheet and via resistance.
+     - Later: the top level's layout notes; sampler_ratio_kelvin_rc stays
+       in signoff/pending until then.
+   * - X4
+     - Listing the drawn top level in the whole circuit's configuration
+       hides the leaf cells' layouts, so every bench that instantiates a
+       leaf directly would fall back to its schematic without a warning.
+     - serious
+     - The whole circuit keeps its five leaf cells, and the top level's own
+       wires and decoupling replace the estimated wire loads of the
+       top-level subcircuit. The top level has its own configuration.
+     - Later: the top level's configuration.
+   * - X5
+     - Splitting vss from pvss with Magic's digisub marker: Magic writes it
+       on a layer that the kit's LVS does not split the substrate under, so
+       the kit's own LVS of a chip would short the grounds.
+     - serious
+     - The switching stage's NMOS devices in an isolated p-well, proven on a
+       one-device cell first, or its taps on vss with pvss on the sources
+       alone.
+     - Later: the top level's LVS and ripple_bond_wires.
+   * - X6
+     - The top level adds DRC, LVS and extraction to every CI run and to
+       every fault copy, against the room left under the 200 core-minute
+       bar.
+     - moderate
+     - The fault one_sided_hysteresis moved from the ripple bench (four runs
+       of about four minutes) to the comparator's own bench, where its slip
+       moves the window's centre past hysteresis_center. The top level's
+       extraction is to reuse the leaves'.
+     - Now: the faults check of signoff/current_comparator.toml and
+       .ci/run's printed CPU time.
+   * - X7
+     - A margin aim set at tt: the 300-seed bands at ff_cold were about 1.2
+       times those at tt, so a sampler at 3.2 % at tt reads about 3.8 % at
+       ff_cold, and the 30-seed figure has its own spread of about 13 %.
+     - moderate
+     - The aim is the 300-seed band at ff_cold and -30 mA within 3.2 %, about
+       2.7 % from the 30 seeds at tt, after the spread was split by source
+       (doc/sampler_mismatch.md).
+     - Now: sampler_ratio_error in both configurations; make mismatch,
+       recorded in doc/sampler_mismatch.md.
+   * - X8
+     - A ratio below 1:50 at isense moves the comparator's window past its
+       met rows (hysteresis_half_width, the centre, the bench's ramp).
+     - moderate
+     - isense stays at 1:50. A replica grows inside the sampler with a
+       larger fold instead.
+     - Now: the comparator's rows, unchanged.
+   * - X9
+     - The amplifier's drain path already uses 0.096 ohm of its 0.1 ohm to
+       the middle of its out bus, and a pin at the nearest edge beyond the
+       sampler lies about 80 um further.
+     - moderate
+     - The out pin where the middle of the out bus meets the IP's edge, its
+       strap budgeted apart at 10 mohm.
+     - Later: the top level's layout notes.
