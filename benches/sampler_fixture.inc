@@ -15,7 +15,7 @@ renv envsrc env 50
 * AMPLIFIER, SAMPLER AND COMPARATOR
 xamp env out amp_out pgate ngate ib_amp avdd 0 avdd 0 linear_amplifier
 vamp amp_out out 0
-xsmp pgate ngate out isense_smp ib_smp avdd 0 current_sampler
+xsmp pgate ngate out isense_smp ib_smp avdd 0 avdd 0 current_sampler $ Kelvin pins on the supplies
 vsense isense_smp isense_cmp 0
 xcmp isense_cmp pwm ib_cmp avdd 0 avdd 0 current_comparator
 cpwm pwm 0 100f

@@ -1,6 +1,6 @@
 .subckt babtrack env en out sw avdd pvdd vss pvss
 xamp env out out pgate ngate ib_amp en en_b avdd vss linear_amplifier
-xsmp pgate ngate out isense ib_smp avdd vss current_sampler
+xsmp pgate ngate out isense ib_smp avdd vss avdd vss current_sampler $ Kelvin pins on the supplies
 xcmp isense pwm ib_cmp en en_b avdd vss current_comparator
 xsws pwm sw pvdd pvss switching_stage
 xbias en en_b ib_amp ib_smp ib_cmp avdd vss bias_cell

@@ -1,4 +1,4 @@
-.subckt current_sampler pgate ngate out isense ib_smp avdd vss
+.subckt current_sampler pgate ngate out isense ib_smp kelvin_p kelvin_n avdd vss
 
 * BIAS
 xbp0 ib_smp ib_smp avdd avdd sg13_hv_pmos w=40u l=2u ng=4 $ takes the 20 uA reference
@@ -11,10 +11,12 @@ xbp3 vcp vcp avdd avdd sg13_hv_pmos w=2u l=2.4u ng=1 $ PMOS cascode gate near av
 
 * PMOS REPLICA
 * Three instances of the output pair's 10 um finger, not ng=3, because the kit draws
-* the L error once per instance.
-xrepp1 dp pgate avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1 $ 1:50 of the output PMOS
-xrepp2 dp pgate avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
-xrepp3 dp pgate avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
+* the L error once per instance. The sources have a pin of their own, kelvin_p, which
+* the level above joins to the output PMOS's source, so that no supply current flows
+* in the replica's source lead.
+xrepp1 dp pgate kelvin_p avdd sg13_hv_pmos w=10u l=0.5u ng=1 $ 1:50 of the output PMOS
+xrepp2 dp pgate kelvin_p avdd sg13_hv_pmos w=10u l=0.5u ng=1
+xrepp3 dp pgate kelvin_p avdd sg13_hv_pmos w=10u l=0.5u ng=1
 
 * NMOS FOLD MIRROR
 * Each half adds a floor current that keeps its loop's gm up near zero replica
@@ -47,13 +49,14 @@ xrzn zn dp vss rppd w=1u l=1u $ 0.33 kohm, a larger value lowers the feedforward
 
 * NMOS REPLICA
 * Six fingers, 1:25, to halve the variance of the device with the larger A_VT.
-* The PMOS fold below is 2:1, so isense still carries 1:50.
-xrepn1 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1 $ 1:25 of the output NMOS
-xrepn2 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
-xrepn3 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
-xrepn4 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
-xrepn5 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
-xrepn6 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
+* The PMOS fold below is 2:1, so isense still carries 1:50. Sources on kelvin_n, as
+* the PMOS replica's are on kelvin_p.
+xrepn1 dn ngate kelvin_n vss sg13_hv_nmos w=10u l=0.5u ng=1 $ 1:25 of the output NMOS
+xrepn2 dn ngate kelvin_n vss sg13_hv_nmos w=10u l=0.5u ng=1
+xrepn3 dn ngate kelvin_n vss sg13_hv_nmos w=10u l=0.5u ng=1
+xrepn4 dn ngate kelvin_n vss sg13_hv_nmos w=10u l=0.5u ng=1
+xrepn5 dn ngate kelvin_n vss sg13_hv_nmos w=10u l=0.5u ng=1
+xrepn6 dn ngate kelvin_n vss sg13_hv_nmos w=10u l=0.5u ng=1
 
 * PMOS FOLD MIRROR
 * The fold is 2:1 and each side keeps the current density of a 1:1 fold at 1:50.
