@@ -45,8 +45,8 @@ set top_row {
     mos xbp1    10 2   4  vbn    ib_smp avdd avdd
     mos xbp2    10 2   2  vcn    ib_smp avdd avdd
     mos xbp3    2  2.4 1  vcp    vcp    avdd avdd
-    mos xqpt    10 2   4  qsp    ib_smp avdd avdd
-    mos xrpt    10 2   4  rsp    ib_smp avdd avdd
+    mos xqpt    10 2   12 qsp    ib_smp avdd avdd
+    mos xrpt    10 2   12 rsp    ib_smp avdd avdd
 
     mos xrpl1   10 0.5 1  rpl    rpl    avdd avdd
     mos xrpl2   10 0.5 1  gp     rpl    avdd avdd
@@ -57,15 +57,15 @@ set top_row {
     mos xdmp1   10 0.8 1  avdd   avdd   avdd avdd
     mos xmp1a   10 0.8 4  ap1    gp     avdd avdd
     mos xmp1b   10 0.8 4  ap1    gp     avdd avdd
-    mos xmp2a   10 0.8 4  ap2    gp     avdd avdd
+    mos xmp2a   10 0.8 4  ap2    gpo    avdd avdd
     mos xmp1c   10 0.8 4  ap1    gp     avdd avdd
     mos xmp1d   10 0.8 4  ap1    gp     avdd avdd
-    mos xmp2b   10 0.8 4  ap2    gp     avdd avdd
+    mos xmp2b   10 0.8 4  ap2    gpo    avdd avdd
     mos xcp2    10 0.5 10 isense vcp    ap2  ap2
-    mos xmp2c   10 0.8 4  ap2    gp     avdd avdd
+    mos xmp2c   10 0.8 4  ap2    gpo    avdd avdd
     mos xmp1e   10 0.8 4  ap1    gp     avdd avdd
     mos xmp1f   10 0.8 4  ap1    gp     avdd avdd
-    mos xmp2d   10 0.8 4  ap2    gp     avdd avdd
+    mos xmp2d   10 0.8 4  ap2    gpo    avdd avdd
     mos xmp1g   10 0.8 4  ap1    gp     avdd avdd
     mos xmp1h   10 0.8 4  ap1    gp     avdd avdd
     mos xdmp2   10 0.8 1  avdd   avdd   avdd avdd
@@ -90,8 +90,8 @@ set bottom_row {
     mos xbn1    10 2   1  vbn    vbn    vss  vss
     mos xbn3    5  2   1  vcp    vbn    vss  vss
     mos xbn2    1  4   1  vcn    vcn    vss  vss
-    mos xqnt    10 2   1  qsn    vbn    vss  vss
-    mos xrnt    10 2   1  rsn    vbn    vss  vss
+    mos xqnt    10 2   3  qsn    vbn    vss  vss
+    mos xrnt    10 2   3  rsn    vbn    vss  vss
 
     mos xrnl1   4  0.5 1  rnl1   rnl1   vss  vss
     mos xrnl1m  4  0.5 1  gp     rnl1   vss  vss
@@ -109,9 +109,9 @@ set bottom_row {
     mos xcn1_1  10 0.5 2  dp     vcn    an1  vss
     mos xdmn1   10 1.2 1  vss    vss    vss  vss
     mos xmn1a   10 1.2 6  an1    gn     vss  vss
-    mos xmn2a   10 1.2 6  an2    gn     vss  vss
+    mos xmn2a   10 1.2 6  an2    gno    vss  vss
     mos xcn2    10 0.5 4  isense vcn    an2  vss
-    mos xmn2b   10 1.2 6  an2    gn     vss  vss
+    mos xmn2b   10 1.2 6  an2    gno    vss  vss
     mos xmn1b   10 1.2 6  an1    gn     vss  vss
     mos xdmn2   10 1.2 1  vss    vss    vss  vss
     mos xcn1_2  10 0.5 2  dp     vcn    an1  vss
@@ -122,6 +122,8 @@ set bottom_row {
     mos xqn1    10 1   1  qpl1   dp     qsn  vss
     res xrzp    1  1      zp dn
     res xrzn    1  1      zn dp
+    res xrfp    0.5 9.6   gp gpo
+    res xrfn    0.5 9.6   gn gno
 }
 
 # Supply labels in the middle of each fold mirror
