@@ -6,7 +6,9 @@ which `make layout` writes after it draws each cell, and which the
 `extracted` key of each `[[cell]]` names. signoff matches
 that netlist against the schematic (LVS) and holds it to at least half of the
 capacitance of its own flat Magic extraction; the rest of its checks (DRC, LVS
-of the GDS) are unchanged.
+of the GDS) are unchanged. The one exception is the sampler's own
+configuration, which judges its ratio row on signoff's flat extraction with
+wire resistance (layout_current_sampler.md).
 
 ## Why
 
@@ -131,4 +133,5 @@ against 160 mV.
 
 ## Not done
 
-- Wire resistance is still not extracted (parasitics = "c"), as before.
+- Wire resistance is extracted only for the sampler's own row. The merged
+  netlists, and so the whole circuit, are capacitance only.
