@@ -5,8 +5,8 @@
 The sampler is drawn by `layout/current_sampler.tcl` from the kit's sg13_hv,
 rppd and cap_cmim generators. It is 375.1 um wide and 68.2 um tall
 (25,578 um2, the figure `current_sampler.area_um2` of `signoff run
-signoff/current_sampler.toml` at 011a3f8), a little less than the 26,625 um2
-of the sampler it replaces. All coordinates below are in the cell's own um.
+signoff/current_sampler.toml` at 011a3f8), 5 % more than the 24,250 um2 of
+the sampler drawn before (368.5 um by 65.8 um at 015d9db). All coordinates below are in the cell's own um.
 
 Its ratio is set by the voltage on a few leads, so the sampler's own
 configuration judges sampler_ratio_error on Magic's extraction with resistance
