@@ -7,7 +7,7 @@ vamp amp_out out 0
 
 * SAMPLER REPLICA GATE LOAD
 xreplica_p replica pgate avdd avdd sg13_hv_pmos w=30u l=0.5u ng=3
-xreplica_n replica ngate 0 0 sg13_hv_nmos w=60u l=0.5u ng=6
+xreplica_n replica ngate 0 0 sg13_hv_nmos w=120u l=0.5u ng=12
 vreplica replica 0 {venv}
 
 * BOARD

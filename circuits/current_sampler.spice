@@ -21,10 +21,10 @@ xrepp3 dp pgate avdd avdd sg13_hv_pmos w=10u l=0.5u ng=1
 * current. Both floors reach isense as 40 uA and cancel there.
 xfloorp dp ib_smp avdd avdd sg13_hv_pmos w=80u l=2u ng=8 $ 40 uA floor
 xcn1 dp vcn an1 vss sg13_hv_nmos w=40u l=0.5u ng=4 $ drain hold, keeps an1 near 0.4 V
-xmn1a an1 gn vss vss sg13_hv_nmos w=60u l=1.2u ng=6 $ 2 x 72 um2 against VT and L mismatch
-xmn1b an1 gn vss vss sg13_hv_nmos w=60u l=1.2u ng=6
-xmn2a an2 gn vss vss sg13_hv_nmos w=60u l=1.2u ng=6
-xmn2b an2 gn vss vss sg13_hv_nmos w=60u l=1.2u ng=6
+xmn1a an1 gn vss vss sg13_hv_nmos w=90u l=1.8u ng=9 $ 2 x 162 um2, the largest term at +30 mA
+xmn1b an1 gn vss vss sg13_hv_nmos w=90u l=1.8u ng=9
+xmn2a an2 gn vss vss sg13_hv_nmos w=90u l=1.8u ng=9
+xmn2b an2 gn vss vss sg13_hv_nmos w=90u l=1.8u ng=9
 xcn2 isense vcn an2 vss sg13_hv_nmos w=40u l=0.5u ng=4
 
 * PMOS REPLICA DRAIN EQUALISER
@@ -46,22 +46,30 @@ xccn gn zn cap_cmim w=28u l=28u $ 1.2 pF
 xrzn zn dp vss rppd w=1u l=1u $ 0.33 kohm, a larger value lowers the feedforward zero
 
 * NMOS REPLICA
-* Six fingers, 1:25, to halve the variance of the device with the larger A_VT.
-* The PMOS fold below is 2:1, so isense still carries 1:50.
-xrepn1 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1 $ 1:25 of the output NMOS
+* Twelve fingers, 1:12.5, to quarter the variance of the replica that sets the
+* -30 mA spread. The PMOS fold below is 4:1, so isense still carries 1:50. More
+* fingers would load ngate enough to lift the amplifier's output impedance at
+* 10 MHz past its row at ss_hot.
+xrepn1 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1 $ 1:12.5 of the output NMOS
 xrepn2 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
 xrepn3 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
 xrepn4 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
 xrepn5 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
 xrepn6 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
+xrepn7 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
+xrepn8 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
+xrepn9 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
+xrepn10 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
+xrepn11 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
+xrepn12 dn ngate vss vss sg13_hv_nmos w=10u l=0.5u ng=1
 
 * PMOS FOLD MIRROR
-* The fold is 2:1 and each side keeps the current density of a 1:1 fold at 1:50.
+* The fold is 4:1 and each side keeps the current density of a 1:1 fold at 1:50.
 * At 2.4 V out and a 3.0 V supply only 0.6 V is left for the mirror and its
-* cascode, and at twice the density the input side falls into triode.
-xfloorn dn vbn vss vss sg13_hv_nmos w=40u l=2u ng=4 $ 80 uA floor, 40 uA after the fold
-xcp1 dn vcp ap1 ap1 sg13_hv_pmos w=200u l=0.5u ng=20 $ drain hold, keeps ap1 near avdd - 0.4 V
-xmp1a ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4 $ 8 x 32 um2, twice the output side
+* cascode, and at a higher density the input side falls into triode.
+xfloorn dn vbn vss vss sg13_hv_nmos w=80u l=2u ng=8 $ 160 uA floor, 40 uA after the fold
+xcp1 dn vcp ap1 ap1 sg13_hv_pmos w=400u l=0.5u ng=40 $ drain hold, keeps ap1 near avdd - 0.4 V
+xmp1a ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4 $ 16 x 32 um2, four times the output side
 xmp1b ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
 xmp1c ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
 xmp1d ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
@@ -69,11 +77,19 @@ xmp1e ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
 xmp1f ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
 xmp1g ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
 xmp1h ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
+xmp1i ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
+xmp1j ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
+xmp1k ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
+xmp1l ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
+xmp1m ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
+xmp1n ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
+xmp1o ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
+xmp1p ap1 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
 xmp2a ap2 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
 xmp2b ap2 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
 xmp2c ap2 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
 xmp2d ap2 gp avdd avdd sg13_hv_pmos w=40u l=0.8u ng=4
-xcp2 isense vcp ap2 ap2 sg13_hv_pmos w=100u l=0.5u ng=10 $ half of xcp1, at its current density
+xcp2 isense vcp ap2 ap2 sg13_hv_pmos w=100u l=0.5u ng=10 $ a quarter of xcp1, at its current density
 
 * NMOS REPLICA DRAIN EQUALISER
 xrn1 rpl dn rsn vss sg13_hv_nmos w=10u l=1u ng=1 $ works for out above 1.2 V
