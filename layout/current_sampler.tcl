@@ -53,23 +53,31 @@ set top_row {
     mos xrp2    10 1   2  rnl2   out    rsp  rsp
     mos xrp1    10 1   2  rnl1   dn     rsp  rsp
 
-    mos xcp1_1  10 0.5 10 dn     vcp    ap1  ap1
+    mos xcp1_1  10 0.5 20 dn     vcp    ap1  ap1
     mos xdmp1   10 0.8 1  avdd   avdd   avdd avdd
     mos xmp1a   10 0.8 4  ap1    gp     avdd avdd
     mos xmp1b   10 0.8 4  ap1    gp     avdd avdd
     mos xmp2a   10 0.8 4  ap2    gpo    avdd avdd
     mos xmp1c   10 0.8 4  ap1    gp     avdd avdd
     mos xmp1d   10 0.8 4  ap1    gp     avdd avdd
-    mos xmp2b   10 0.8 4  ap2    gpo    avdd avdd
-    mos xcp2    10 0.5 10 isense vcp    ap2  ap2
-    mos xmp2c   10 0.8 4  ap2    gpo    avdd avdd
     mos xmp1e   10 0.8 4  ap1    gp     avdd avdd
     mos xmp1f   10 0.8 4  ap1    gp     avdd avdd
-    mos xmp2d   10 0.8 4  ap2    gpo    avdd avdd
+    mos xmp2b   10 0.8 4  ap2    gpo    avdd avdd
     mos xmp1g   10 0.8 4  ap1    gp     avdd avdd
     mos xmp1h   10 0.8 4  ap1    gp     avdd avdd
+    mos xcp2    10 0.5 10 isense vcp    ap2  ap2
+    mos xmp1i   10 0.8 4  ap1    gp     avdd avdd
+    mos xmp1j   10 0.8 4  ap1    gp     avdd avdd
+    mos xmp2c   10 0.8 4  ap2    gpo    avdd avdd
+    mos xmp1k   10 0.8 4  ap1    gp     avdd avdd
+    mos xmp1l   10 0.8 4  ap1    gp     avdd avdd
+    mos xmp1m   10 0.8 4  ap1    gp     avdd avdd
+    mos xmp1n   10 0.8 4  ap1    gp     avdd avdd
+    mos xmp2d   10 0.8 4  ap2    gpo    avdd avdd
+    mos xmp1o   10 0.8 4  ap1    gp     avdd avdd
+    mos xmp1p   10 0.8 4  ap1    gp     avdd avdd
     mos xdmp2   10 0.8 1  avdd   avdd   avdd avdd
-    mos xcp1_2  10 0.5 10 dn     vcp    ap1  ap1
+    mos xcp1_2  10 0.5 20 dn     vcp    ap1  ap1
 
     mos xqpl1   10 0.5 1  qpl1   qpl1   avdd avdd
     mos xqpl1m  10 0.5 1  gn     qpl1   avdd avdd
@@ -84,8 +92,8 @@ set top_row {
     mos xdrp2   10 0.5 1  avdd   avdd   avdd avdd
 }
 
-# The NMOS replica's sources take the four outer strips, so that its two end
-# strips carry one finger each.
+# The NMOS replica's sources take the even strips, the outer ones included, so
+# that its two end strips carry one finger each.
 set bottom_row {
     mos xbn1    10 2   1  vbn    vbn    vss  vss
     mos xbn3    5  2   1  vcp    vbn    vss  vss
@@ -102,18 +110,18 @@ set bottom_row {
 
     under xcp1_1 xrepn
     mos xdrn1   10 0.5 1  vss    vss    vss  vss
-    mos xrepn   10 0.5 6  kelvin_n ngate dn  vss
+    mos xrepn   10 0.5 12 kelvin_n ngate dn  vss
     mos xdrn2   10 0.5 1  vss    vss    vss  vss
-    mos xfloorn 10 2   4  dn     vbn    vss  vss
+    mos xfloorn 10 2   8  dn     vbn    vss  vss
 
     mos xcn1_1  10 0.5 2  dp     vcn    an1  vss
-    mos xdmn1   10 1.2 1  vss    vss    vss  vss
-    mos xmn1a   10 1.2 6  an1    gn     vss  vss
-    mos xmn2a   10 1.2 6  an2    gno    vss  vss
+    mos xdmn1   10 1.8 1  vss    vss    vss  vss
+    mos xmn1a   10 1.8 9  an1    gn     vss  vss
+    mos xmn2a   10 1.8 9  an2    gno    vss  vss
     mos xcn2    10 0.5 4  isense vcn    an2  vss
-    mos xmn2b   10 1.2 6  an2    gno    vss  vss
-    mos xmn1b   10 1.2 6  an1    gn     vss  vss
-    mos xdmn2   10 1.2 1  vss    vss    vss  vss
+    mos xmn2b   10 1.8 9  an2    gno    vss  vss
+    mos xmn1b   10 1.8 9  an1    gn     vss  vss
+    mos xdmn2   10 1.8 1  vss    vss    vss  vss
     mos xcn1_2  10 0.5 2  dp     vcn    an1  vss
 
     mos xqnl1   4  0.5 1  qnl1   qnl1   vss  vss
@@ -123,7 +131,7 @@ set bottom_row {
     res xrzp    1  1      zp dn
     res xrzn    1  1      zn dp
     res xrfp    0.5 9.6   gp gpo
-    res xrfn    0.5 9.6   gn gno
+    res xrfn    0.5 4.6   gn gno
 }
 
 # Supply labels in the middle of each fold mirror
