@@ -7,7 +7,7 @@ parallel with 20 pF. A class-AB linear amplifier in unity gain sets the output
 from the envelope. Replicas of its output pair copy the amplifier's output
 current, scaled by 1/50, into a hysteretic current comparator, which drives
 the power switches directly. The PMOS replica is 1:50, and the NMOS replica
-is 1:25 with a 2:1 fold, which halves its mismatch variance. The switcher carries the slow, large part of the load
+is 1:12.5 with a 4:1 fold, which quarters its mismatch variance. The switcher carries the slow, large part of the load
 current through an off-chip inductor, and the amplifier supplies the fast
 remainder and absorbs the inductor ripple. There is no sense resistor,
 transimpedance stage or reference voltage in the loop.
