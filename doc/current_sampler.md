@@ -8,11 +8,15 @@ round towards isense:
 - PMOS half: three 10/0.5 um replicas (1:50) into dp, folded by the NMOS
   mirror xmn1 : xmn2 with the cascodes xcn1 and xcn2. isense sinks the
   replica's current.
-- NMOS half: six 10/0.5 um replicas (1:25) from dn, folded 2:1 by the PMOS
-  mirror xmp1 : xmp2 with the cascodes xcp1 and xcp2. isense sources half the
-  replica's current.
+- NMOS half: twelve 10/0.5 um replicas (1:12.5) from dn, folded 4:1 by the
+  PMOS mirror xmp1 : xmp2 with the cascodes xcp1 and xcp2. isense sources a
+  quarter of the replica's current.
 
-A floor current (40 uA into dp, 80 uA out of dn) keeps each mirror conducting
+The NMOS replica is the larger because it sets the spread at -30 mA
+(doc/sampler_mismatch.md). Each fold keeps the current density of a 1:1 fold
+at 1:50 on both sides, so the headroom below is that of the earlier 1:25 and
+2:1 sizing to within 10 mV. A floor current (40 uA into dp, 160 uA out of dn)
+keeps each mirror conducting
 when its replica is nearly off. Both floors reach isense as 40 uA and cancel
 there. The replicas' sources come out on kelvin_p and kelvin_n, which the top
 level joins to the output pair's source straps.
@@ -100,10 +104,10 @@ the hold stays a loop and the output copy is taken out of its peaking.
 ### Output copy filter
 
 The copy devices (xmn2a/b, xmp2a to d) now take their gates from gn and gp
-through 5 kohm of rppd (xrfn, xrfp). A gate draws no current, so the DC copy
-is unchanged and the filter adds no error and no mismatch. With about 0.4 pF
-of copy gates it forms a pole near 80 MHz that isense follows, instead of the
-loop's peaking near 70 MHz. The loop's gate node also loses the copy's gate
+through rppd (xrfn 2.5 kohm, xrfp 5 kohm). A gate draws no current, so the DC
+copy is unchanged and the filter adds no error and no mismatch. With the
+copy's gates (about 0.9 pF on gno and 0.4 pF on gpo) each forms a pole near
+70 to 80 MHz that isense follows, instead of the loop's peaking near 70 MHz. The loop's gate node also loses the copy's gate
 capacitance, so the Miller capacitor takes a larger share of it and the loop
 itself is better damped. The equaliser tails went from 20 to 60 uA, which
 speeds the loop's slow tail and brings the settling back to what it was.
@@ -112,10 +116,19 @@ speeds the loop's slow tail and brings the settling back to what it was.
 |---|---|---|---|---|---|
 | before | 29.8 % | ff_cold, 1.6 V, 0 mA | 18.9 ns | ss_hot, 0.8 V, 0 mA | 6.39 MHz |
 | copy filter, tails 60 uA | 11.5 % | ss_hot, 1.6 V, 0 mA | 20.3 ns | ss_hot, 0.8 V, 0 mA | 5.84 MHz |
+| the same with the NMOS half at 1:12.5 and 4:1 | 11.8 % | ss_hot, 0.8 V, 0 mA | 21.9 ns | ss_hot, 0.8 V, 0 mA | |
+| as drawn, extracted sampler (c) | 10.2 % | ss_hot, 0.8 V, 0 mA | 22.4 ns | ss_hot, 0.8 V, 0 mA | 5.65 MHz |
 
-These are hand runs of the sampler_step deck at the four corners, 0.8, 1.6
+The first three rows are hand runs of the sampler_step deck at the four corners, 0.8, 1.6
 and 2.4 V and -30, 0 and +30 mA, with the schematic sampler and every other
 cell from its extraction, and the ripple bench at ss_hot, 2.4 V and 3.0 V
-with the same netlists. The extra pole costs the switching loop about 1 ns of
-delay, so the lowest switching frequency falls by 0.55 MHz (5 MHz is its bar). The quiescent
-current grows by 0.16 mA, the four tails' extra current.
+with the same netlists. The last row is `signoff sim signoff/babtrack.toml
+sampler_step --corner tt,ss_cold,ss_hot,ff_cold` and the ripple bench at
+ss_hot, 2.4 V and 3.0 V, on the drawn sampler of commit 4c6ebba. The sampler
+was 34.9 % at ff_cold in the last CI run before these changes. The extra pole costs the switching loop about 1 ns of
+delay, so the lowest switching frequency falls from 6.39 to 5.65 MHz with the
+drawn sampler (5 MHz is its bar). The quiescent current grows from 6.62 to
+7.08 mA at tt (the tails, the larger NMOS replica and its floor), and the
+output impedance at 10 MHz from 1.383 to 1.394 ohm at ss_hot (the twelve
+replica gates on ngate), 6 mohm under its 1.4 ohm row. The PMOS replica stays
+at 1:50 for that reason.

@@ -153,6 +153,42 @@ signoff/babtrack.toml BENCH` runs of that bench.
   sampler). This corrects the measure and is not a fourth attempt on the
   circuit: the row is still missed, and the change of topology above is still
   the next step.
+- **Fourth attempt on the step overshoot: no hold without a loop fits.** The
+  common-gate forms that would carry the replica's current to isense through
+  no loop each work over part of the range, and the complementary pair that
+  covers 0.8 to 2.4 V needs about 3.8 mA of fold bias, which takes the
+  quiescent current to about 10.4 mA against 8 mA (headroom table in
+  current_sampler.md). The hold stays a loop. Small-signal current injected
+  at dp and dn showed the closed loop peaking by 2 to 3 dB near 70 MHz at
+  zero current, and adding capacitance on dp made it worse, so the fault is
+  the loop's damping and not a parasitic pole. The copy devices now take
+  their gates through rppd from the loop's gate node, so isense follows the
+  filter's pole, and the equaliser tails went from 20 to 60 uA to keep the
+  settling. The worst overshoot went from 34.9 % (ff_cold) to 10.2 % (ss_hot,
+  0.8 V, 0 mA) and the worst settling from 19.4 to 22.4 ns, on the drawn
+  sampler. Raising the floor currents three or four times also damped the
+  loop (29.8 % to 17.8 % on the schematic) but shifted the floors' balance at
+  isense and moved the +30 mA ratio by 0.5 %, so it was not kept.
+- **Lower switching frequency behind the copy filter.** The filter adds about
+  2 ns to the switching loop's delay. At ss_hot, 2.4 V and 3.0 V the
+  switching frequency fell from 6.39 to 5.84 MHz with a 5 kohm filter on both
+  copies, and to 5.65 MHz once the NMOS fold mirror's larger copy gates came
+  in. The NMOS copy's filter went to 2.5 kohm to keep its pole where it was.
+- **Replica growth bounded by the output impedance.** Twelve NMOS replica
+  fingers took the amplifier's output impedance at 10 MHz from 1.383 to
+  1.394 ohm at ss_hot. A PMOS replica at 1:25 read 1.402 ohm and an NMOS half
+  at 1:8.3 read 1.405 ohm, both past the 1.4 ohm row (schematic sampler), so
+  the PMOS half stays at 1:50.
+- **Replica length error underestimated.** The 3 nm length term was taken as
+  0.6 % of current for a 0.5 um instance (1/L). With the threshold's roll-off
+  it is 1.1 % at tt and 1.4 % at ff_cold, so six NMOS replicas gave 0.58 %
+  of ratio sigma, not 0.25 %. The split by source in sampler_mismatch.md
+  uses the measured figure.
+- **Negative overshoot refused by the sign-off.** With the copy filter isense
+  peaks below the output pair's own 30 to 37 % overshoot at +30 mA, so the
+  step figure is negative there, and signoff takes a lone maximum met only by
+  a negative value as a sign error. The bench lists the figure in as_printed;
+  sampler_step_settle holds the sampler to the pair's speed.
 - **Sampler bench loaded by 20 pF alone.** With no resistive load the amplifier
   rings near 250 MHz and oscillates at +30 mA, so the ratio bench could average
   over an oscillation. The sampler benches now carry the PA load (25 ohm and
@@ -245,6 +281,29 @@ signoff/babtrack.toml BENCH` runs of that bench.
   channel moved the extracted delay only from 3.63 to 3.68 ns. The delay
   responds weakly to node capacitance (100 fF adds 0.18 ns on isense and about
   0.35 ns on vx or vy), so the planted layout fault loads vy with about 200 fF.
+
+### Drawing the sampler's replica leads
+
+- **Port labels over via arrays written with no pin.** A label placed as a
+  point over a via array came out of the GDS with no pin shape, so the cell
+  read back with no ports. Each label now sits on a 0.3 um square of its own
+  metal in a gap clear of vias.
+- **V1.c1 on the 1 um finger of xbn2.** The generator's Metal1 strip there is
+  0.26 um wide. Every single Via1 column now has 0.3 um of Metal1 under it.
+- **M2.a between the resistors' cut-outs.** A 0.1 um Metal2 sliver was left
+  between two cut-outs in the supply band. The cut-outs now overlap across
+  the gap.
+- **Fold cascode moved under the replica.** Placing xcn1 under the PMOS
+  replica put 130 um of an1 track between the NMOS mirror and its cascode,
+  and the an1 and an2 resistances moved the ratio by +0.46 and -0.34 % on
+  the extraction with resistance. Each fold's input cascode is now split in
+  two halves at the ends of its mirror with the output cascode in the
+  middle, and the signal tracks run at the channel's edges, so the two
+  sides see the same track and their shifts cancel within 0.007 %.
+- **Replica drain 9.5 mV below its sense point.** Single-cut drain exits and
+  Metal4 risers to a track in the middle of the channel dropped the NMOS
+  replica's current across the drain lead (about -0.09 %). Edge tracks
+  reached on Metal2 alone and three-cut Via1 columns bring it to 3.1 mV.
 
 ## Switching stage
 
