@@ -26,7 +26,56 @@ both its wall time and its CPU time at the end.
 - `scripts/cpu_table.tcl` measures one bench, `signoff sim CONFIG BENCH` at
   every corner of its rows, under GNU time, outside CI.
 
-## Now (5d7466a)
+## Now (4c6ebba)
+
+The clean-clone run of 4c6ebba took 120 core-minutes (7,157 s user and 62 s
+system) and 1863 s of wall time on 8 cores. It shared the machine with a
+300-seed sampler run on two cores and a layout extraction on one, so its
+per-run times below are wall times stretched by that sharing (they add up to
+142 core-minutes, more than the measured total), while the total is the CPU
+that `.ci/run` itself used.
+
+| Configuration | Stage | Bench | Runs | Core-minutes | Seconds a run | Longest run, s |
+|---|---|---|---|---|---|---|
+| babtrack | spec | ripple | 13 | 26.3 | 121 | 201 |
+| current_sampler | spec | sampler | 60 | 25.4 | 25 | 38 |
+| babtrack | spec | standby | 12 | 16.7 | 84 | 153 |
+| babtrack | spec | tracking | 4 | 14.2 | 213 | 271 |
+| babtrack | spec | model | 4 | 11.1 | 166 | 292 |
+| babtrack | spec | sampler | 76 | 9.3 | 7 | 13 |
+| babtrack | spec | ripple_bond_wires | 2 | 9.0 | 270 | 283 |
+| babtrack | fault comparator_bias_doubled | model | 4 | 7.7 | 116 | 168 |
+| babtrack | spec | papr | 1 | 6.5 | 392 | 392 |
+| babtrack | spec | sampler_step | 36 | 6.5 | 11 | 17 |
+| current_comparator | spec | comparator | 4 | 2.0 | 31 | 33 |
+| current_comparator | fault one_sided_hysteresis | comparator | 4 | 1.9 | 28 | 29 |
+| babtrack | fault standby_class_ab_unclamped | standby | 4 | 1.8 | 27 | 30 |
+| babtrack | spec | stability | 60 | 1.2 | 1 | 3 |
+| switching_stage | spec | switching_stage | 4 | 0.7 | 10 | 11 |
+| babtrack | spec | quiescent | 1 | 0.5 | 27 | 27 |
+| current_comparator | fault runaway_vy_track | comparator | 1 | 0.5 | 27 | 27 |
+| bias_cell | spec | startup | 8 | 0.4 | 3 | 4 |
+| babtrack | spec | startup | 8 | 0.3 | 2 | 3 |
+| babtrack | spec | linear_ac | 4 | 0.1 | 2 | 2 |
+| linear_amplifier | spec | stability | 4 | 0.1 | 1 | 2 |
+| all | | | 314 | 141.9 | | |
+
+Two changes moved the budget since 5d7466a:
+- The fault one_sided_hysteresis moved from four ripple runs (16.4
+  core-minutes in the run of 5d7466a) to four runs of the comparator's own
+  bench (1.9 here).
+- The sampler's own configuration now simulates signoff's flat extraction
+  with resistance (about 2,900 resistors), with KLU as its solver. One run
+  alone takes about 10 s there against 6 s on the merged netlist without
+  resistance (21 s with ngspice's default solver), so its 60 runs cost about
+  10 core-minutes on a quiet machine. They read 25 s a run here because they
+  ran beside the 300-seed run.
+
+The bar of 200 core-minutes is met, and so is the aim of 150. The total was
+not measured on a quiet machine for this tree, so the table's per-run times
+are not a baseline for the next change.
+
+## Before the sampler was redrawn (5d7466a)
 
 The clean-clone run of 5d7466a, with all five cells drawn and simulated from
 the project's own extraction, took 181 core-minutes (10,782 s user and 89 s
@@ -164,8 +213,10 @@ measured then. The CI run of 18e4e48 took 2459 s on 8 cores.
 
 ## Where the next minutes go
 
-The ripple, standby, tracking and bond-wire benches and the ripple fault take
-97 of the 161 core-minutes of simulation. The levers left that keep every
-check are the switching stage's extraction time in `make layout` (the
-decoupling array could be one arrayed cell), and a fault aimed at a shorter
-bench than the ripple runs, which the design review ties to switcher_share.
+The ripple, standby, tracking and bond-wire benches still take most of the
+simulation time. The extractions with resistance that the other cells'
+configurations are to get will add to it, and the amplifier's rc extraction
+took a few minutes with about 8,200 resistors. The levers left that keep
+every check are KLU for those configurations (as for the sampler's), and the
+switching stage's extraction time in `make layout` (the decoupling array
+could be one arrayed cell).
