@@ -74,15 +74,15 @@ avdd-domain CMOS input and drives MOS gates only.
 
 | Figure | Worst over the corners | Bar |
 |---|---|---|
-| standby current, avdd and pvdd, en low | 0.028 uA (ss_hot) | at most 10 uA |
-| drift of that current over 1 us | 3.3 % (ss_cold) | at most 5 % |
-| wake time, en to out within 32 mV of 2.4 V | 0.93 us (ss_hot, 25 ohm; the wake-up itself takes 0.12 us, the rest is the steady ripple's trough) | at most 2 us |
-| wake overshoot above the envelope | 152.7 mV (ff_cold, 20 pF alone) | at most 160 mV |
-| sleep time, en to out below 50 mV | 0.60 us (ff_cold, 25 ohm) | at most 1 us |
-| lowest out after en falls | -180.5 mV (ss_cold, 20 pF alone) | at least -0.3 V |
-| shoot-through during wake-up and sleep | 0.0002 mA (tt, 20 pF alone) | at most 1 mA |
+| standby current, avdd and pvdd, en low | 0.038 uA (ss_hot) | at most 10 uA |
+| drift of that current over 1 us | 2.8 % (ss_cold) | at most 5 % |
+| wake time, en to out within 32 mV of 2.4 V | 0.95 us (ss_hot, 25 ohm; the wake-up itself takes 0.12 us, the rest is the steady ripple's trough) | at most 2 us |
+| wake overshoot above the envelope | 143.8 mV (ff_cold, 20 pF alone) | at most 160 mV |
+| sleep time, en to out below 50 mV | 0.63 us (ff_cold, 25 ohm) | at most 1 us |
+| lowest out after en falls | -84.4 mV (ss_cold, 20 pF alone) | at least -0.3 V |
+| shoot-through during wake-up and sleep | 0.0003 mA (ff_cold, 20 pF alone) | at most 1 mA |
 
-Figures from the standby bench in the clean-clone CI run of 5d7466a (all five
+Figures from the standby bench in the clean-clone CI run of 4c6ebba (all five
 cells from the project's own extraction, the top level's wires estimated), at
 an envelope of 2.4 V with 25 ohm and
 20 pF and with 20 pF alone. At ff, 85 C and 3.6 V, a crossing outside the
@@ -110,80 +110,80 @@ says whether a figure comes from the extracted core (all five cells as
 extracted netlists, Magic, capacitance only, with the wires between them at
 the top level still estimated loads), from a drawn cell's own configuration,
 or from the model.
-The extracted netlists are the project's own, with each transistor's fingers
-merged into one device as the schematic draws it (extraction.md).
+The extracted core's netlists are the project's own, with each transistor's
+fingers merged into one device as the schematic draws it (extraction.md). The
+sampler's own configuration simulates signoff's flat extraction of the
+sampler with wire resistance.
 
 The table is written by `make datasheet` from the values of the last
 `signoff run` of the six configurations. The figures below come from
-`bash .ci/run` in a clean clone of commit 5d7466a on 2026-12-21, with an
-empty HOME. Its verdicts were SIGNOFF OPEN for the whole circuit (only
-sampler_step_overshoot open) and SIGNOFF PASS for each of the five cells.
+`bash .ci/run` in a clean clone of commit 4c6ebba on 2026-12-21, with an
+empty HOME. Its verdicts were SIGNOFF PASS for the whole circuit and for each
+of the five cells.
 
 <!-- rows: written by scripts/datasheet_rows.tcl, do not edit by hand -->
 | Row | Limit | tt | Worst | Where | Margin | Status | From |
 |---|---|---|---|---|---|---|---|
-| tracking_error | at most 3 % | 0.5368 | 0.6446 | ss_hot | 2.355 | met | extracted core |
-| bandwidth | at least 10 MHz | 140.8 | 109.7 | ss_hot | 99.73 | met | extracted core |
-| ripple | at most 60 mV | 42.65 | 42.74 | ss_hot venv=1.6 | 17.26 | met | extracted core |
-| efficiency | at least 45 % | 71.53 | 68.81 | ff_cold | 23.81 | met | extracted core |
-| quiescent_current | at most 8 mA | 6.618 | 6.618 | tt | 1.382 | met | extracted core |
-| sampler_ratio_error | -4 to 4 % | 3.618 | 3.618 | tt iout=-0.03, 3sigma of 30 samples | 0.3823 | met | extracted core |
-| model_agreement | -0.5 to 0.5 % | 0.0186 | 0.0186 | tt | 0.4814 | met | model, block runs on the extracted core |
-| bandwidth_stretch | at least 20 MHz | 140.8 | 109.7 | ss_hot | 89.73 | met (stretch) | extracted core |
-| efficiency_stretch | at least 60 % | 71.53 | 71.53 | tt | 11.53 | met (stretch) | extracted core |
-| papr_tracking | at most 3 % | 0.6051 | 0.6051 | tt | 2.395 | met | extracted core |
-| switcher_share | at least 95 % | 98.17 | 97.08 | ss_hot venv=1.6 | 2.082 | met | extracted core |
-| switching_frequency | 5 to 20 MHz | 16.4 | 6.355 | ss_hot venv=2.4 | 1.355 | met | extracted core |
-| phase_margin | at least 45 deg | 60.03 | 57.73 | ff_cold venv=2.4 | 12.73 | met | extracted core |
+| tracking_error | at most 3 % | 0.5076 | 0.6105 | ss_hot | 2.389 | met | extracted core |
+| bandwidth | at least 10 MHz | 140.2 | 109.3 | ss_hot | 99.29 | met | extracted core |
+| ripple | at most 60 mV | 41.84 | 41.85 | ss_hot venv=1.6 | 18.15 | met | extracted core |
+| efficiency | at least 45 % | 70.87 | 68.82 | ff_cold | 23.82 | met | extracted core |
+| quiescent_current | at most 8 mA | 7.078 | 7.078 | tt | 0.9215 | met | extracted core |
+| sampler_ratio_error | -4 to 4 % | -2.284 | -2.284 | tt iout=-0.03, 3sigma of 30 samples | 1.716 | met | extracted core |
+| model_agreement | -0.5 to 0.5 % | 0.0164 | 0.0164 | tt | 0.4836 | met | model, block runs on the extracted core |
+| bandwidth_stretch | at least 20 MHz | 140.2 | 109.3 | ss_hot | 89.29 | met (stretch) | extracted core |
+| efficiency_stretch | at least 60 % | 70.87 | 70.87 | tt | 10.87 | met (stretch) | extracted core |
+| papr_tracking | at most 3 % | 0.5733 | 0.5733 | tt | 2.427 | met | extracted core |
+| switcher_share | at least 95 % | 98.07 | 96.68 | ss_hot venv=1.6 | 1.679 | met | extracted core |
+| switching_frequency | 5 to 20 MHz | 9.519 | 5.649 | ss_hot venv=2.4 | 0.649 | met | extracted core |
+| phase_margin | at least 45 deg | 59.96 | 57.6 | ff_cold venv=2.4 | 12.6 | met | extracted core |
 | startup | at most 10 us | 0 | 0.08406 | ss_cold ramp=1e-06 | 9.916 | met | extracted core |
-| ripple_ss_hot_high_supply | at most 60 mV | not run | 46.55 | ss_hot vdd=3.6 venv=1.6 | 13.45 | met | extracted core |
-| ripple_bond_wires | at most 60 mV | 42.9 | 44.85 | ff_cold venv=1.6 | 15.15 | met | extracted core |
-| standby_current | at most 10 uA | 0.01211 | 0.02788 | ss_hot awake=0 | 9.972 | met | extracted core |
-| standby_drift | at most 5 % | 1.363 | 3.253 | ss_cold awake=0 | 1.747 | met | extracted core |
-| wake_time | at most 2 us | 0.105 | 0.9313 | ss_hot awake=1 rload=25 | 1.069 | met | extracted core |
-| wake_overshoot | at most 160 mV | 146.6 | 152.7 | ff_cold awake=1 rload=1000000000.0 | 7.287 | met | extracted core |
-| sleep_time | at most 1 us | 0.5624 | 0.603 | ff_cold awake=1 rload=25 | 0.397 | met | extracted core |
-| sleep_undershoot | at least -300 mV | 0.003086 | -180.5 | ss_cold awake=1 rload=1000000000.0 | 119.5 | met | extracted core |
-| standby_shoot_through | at most 1 mA | 0.0002371 | 0.0002371 | tt awake=1 rload=1000000000.0 | 0.9998 | met | extracted core |
-| model_tracking_error | at most 3 % | 0.5553 | 0.7095 | ss_hot | 2.29 | met | model, block runs on the extracted core |
-| model_efficiency | at least 45 % | 71.75 | 68.55 | ff_cold | 23.55 | met | model, block runs on the extracted core |
-| model_switching_frequency_bottom | 5 to 20 MHz | 12.58 | 14.27 | ss_cold | 5.733 | met | model, block runs on the extracted core |
-| model_switching_frequency_top | 5 to 20 MHz | 12.1 | 7.065 | ss_hot | 2.065 | met | model, block runs on the extracted core |
-| model_switching_frequency_peak | at most 20 MHz | 16.84 | 18.21 | ff_cold | 1.787 | met | model, block runs on the extracted core |
-| model_ripple_estimate | 0.67 to 1.5 | 1.001 | 1.001 | tt | 0.331 | met | model, block runs on the extracted core |
+| ripple_ss_hot_high_supply | at most 60 mV | not run | 45.55 | ss_hot vdd=3.6 venv=1.6 | 14.45 | met | extracted core |
+| ripple_bond_wires | at most 60 mV | 42.17 | 44.2 | ff_cold venv=1.6 | 15.8 | met | extracted core |
+| standby_current | at most 10 uA | 0.02216 | 0.03822 | ss_hot awake=0 | 9.962 | met | extracted core |
+| standby_drift | at most 5 % | 2.29 | 2.763 | ss_cold awake=0 | 2.237 | met | extracted core |
+| wake_time | at most 2 us | 0.1862 | 0.9452 | ss_hot awake=1 rload=25 | 1.055 | met | extracted core |
+| wake_overshoot | at most 160 mV | 135.8 | 143.8 | ff_cold awake=1 rload=1000000000.0 | 16.23 | met | extracted core |
+| sleep_time | at most 1 us | 0.5557 | 0.6321 | ff_cold awake=1 rload=25 | 0.3679 | met | extracted core |
+| sleep_undershoot | at least -300 mV | -62.16 | -84.44 | ss_cold awake=1 rload=1000000000.0 | 215.6 | met | extracted core |
+| standby_shoot_through | at most 1 mA | 8.755e-6 | 0.0003387 | ff_cold awake=1 rload=1000000000.0 | 0.9997 | met | extracted core |
+| model_tracking_error | at most 3 % | 0.5257 | 0.6783 | ss_hot | 2.322 | met | model, block runs on the extracted core |
+| model_efficiency | at least 45 % | 70.97 | 67.81 | ff_cold | 22.81 | met | model, block runs on the extracted core |
+| model_switching_frequency_bottom | 5 to 20 MHz | 10.79 | 9.97 | ss_hot | 4.97 | met | model, block runs on the extracted core |
+| model_switching_frequency_top | 5 to 20 MHz | 10.14 | 6.163 | ss_hot | 1.163 | met | model, block runs on the extracted core |
+| model_switching_frequency_peak | at most 20 MHz | 13.99 | 15.19 | ff_cold | 4.815 | met | model, block runs on the extracted core |
+| model_ripple_estimate | 0.67 to 1.5 | 1.032 | 1.032 | tt | 0.362 | met | model, block runs on the extracted core |
 | tracking_start_bias | at least 5 uA | 19.94 | 15.39 | ss_cold | 10.39 | met | extracted core |
-| tracking_start_error | at most 50 mV | 5.359 | 15.66 | ss_cold | 34.34 | met | extracted core |
-| papr_start_bias | at least 5 uA | 19.95 | 19.95 | tt | 14.95 | met | extracted core |
-| papr_start_error | at most 50 mV | 23.18 | 23.18 | tt | 26.82 | met | extracted core |
-| ripple_start_bias | at least 5 uA | 19.93 | 15.39 | ss_cold venv=1.6 | 10.39 | met | extracted core |
-| ripple_start_error | at most 50 mV | 13.68 | 14.47 | ss_cold venv=1.6 | 35.53 | met | extracted core |
+| tracking_start_error | at most 50 mV | 4.452 | 10.31 | ss_cold | 39.69 | met | extracted core |
+| papr_start_bias | at least 5 uA | 19.94 | 19.94 | tt | 14.94 | met | extracted core |
+| papr_start_error | at most 50 mV | 5.147 | 5.147 | tt | 44.85 | met | extracted core |
+| ripple_start_bias | at least 5 uA | 19.94 | 15.39 | ss_cold venv=2.4 | 10.39 | met | extracted core |
+| ripple_start_error | at most 50 mV | 4.429 | 11.04 | ss_hot venv=1.6 | 38.96 | met | extracted core |
 | quiescent_start_bias | at least 5 uA | 19.94 | 19.94 | tt | 14.94 | met | extracted core |
 | quiescent_start_error | at most 50 mV | 0.06804 | 0.06804 | tt | 49.93 | met | extracted core |
 | quiescent_pwm_at_rail | at most 10 % | 0 | 0 | tt | 10 | met | extracted core |
 | linear_ac_amplifier_current | at most 2 mA | 0.00271 | 0.003739 | ff_cold | 1.996 | met | extracted core |
 | stability_amplifier_current | at most 2 mA | 0.005531 | 0.009715 | ss_hot venv=2.4 | 1.99 | met | extracted core |
-| output_impedance | at most 1.4 ohm | 0.9576 | 1.383 | ss_hot | 0.01676 | met | extracted core |
-| sampler_range | -10 to 10 % | -0.7949 | 3.028 | ss_hot iout=-0.03 venv=2.4 | 6.972 | met | extracted core |
-| sampler_step_overshoot | at most 25 % | 31.99 | 34.89 | ff_cold iout=0 venv=1.6 | -9.886 | missed | extracted core |
-| sampler_step_settle | at most 25 ns | 14.6 | 19.35 | ss_hot iout=0 venv=0.8 | 5.649 | met | extracted core |
-| falling_edge_dead_time | at most 2 ns | 0.5933 | 1.116 | ss_hot venv=2.4 | 0.884 | met | extracted core |
-| sw_below_ground | at most 5 ns | 2.798 | 4.656 | ss_hot venv=2.4 | 0.3436 | met | extracted core |
-| shoot_through | at most 1 mA | 2.41e-6 | 7.414e-06 | ss_hot venv=0.8 | 1 | met | extracted core |
-| phase_margin_light_load | at least 45 deg | 49.83 | 47.9 | ff_cold rload=1000000000.0 venv=2.4 | 2.903 | met | extracted core |
-| phase_margin_light_load_30ma | at least 45 deg | 33.39 | 29.24 | ff_cold iout=0.03 rload=1000000000.0 venv=0.8 | -15.76 | missed (stretch) | extracted core |
-| sampler_ratio_error | -4 to 4 % | 3.874 | 3.874 | tt iout=-0.03, 3sigma of 30 samples | 0.1262 | met | extracted sampler |
+| output_impedance | at most 1.4 ohm | 0.9655 | 1.394 | ss_hot | 0.00599 | met | extracted core |
+| sampler_range | -10 to 10 % | -0.6573 | 3.091 | ss_hot iout=-0.03 venv=2.4 | 6.909 | met | extracted core |
+| sampler_step_overshoot | at most 25 % | 7.647 | 10.16 | ss_hot iout=0 venv=0.8 | 14.84 | met | extracted core |
+| sampler_step_settle | at most 25 ns | 17.96 | 22.44 | ss_hot iout=0 venv=0.8 | 2.563 | met | extracted core |
+| falling_edge_dead_time | at most 2 ns | 0.6206 | 1.119 | ss_hot venv=2.4 | 0.8811 | met | extracted core |
+| sw_below_ground | at most 5 ns | 2.835 | 4.615 | ss_hot venv=2.4 | 0.385 | met | extracted core |
+| shoot_through | at most 1 mA | 2.417e-6 | 7.46e-06 | ss_hot venv=0.8 | 1 | met | extracted core |
+| phase_margin_light_load | at least 45 deg | 49.7 | 47.72 | ff_cold rload=1000000000.0 venv=2.4 | 2.725 | met | extracted core |
+| phase_margin_light_load_30ma | at least 45 deg | 33.18 | 29.07 | ff_cold iout=0.03 rload=1000000000.0 venv=0.8 | -15.93 | missed (stretch) | extracted core |
+| sampler_ratio_error | -4 to 4 % | -2.312 | -2.312 | tt iout=-0.03, 3sigma of 30 samples | 1.688 | met | extracted sampler |
 | hysteresis_half_width | 126 to 232 uA | 169.1 | 168.5 | ss_cold | 42.5 | met | extracted comparator |
 | hysteresis_center | -64 to 64 uA | 1.974 | 2.063 | ss_hot | 61.94 | met | extracted comparator |
 | comparator_delay_tt | at most 4 ns | 3.65 | 3.65 | tt | 0.35 | met | extracted comparator |
 | comparator_delay | at most 7 ns | 3.65 | 4.088 | ss_hot | 2.912 | met | extracted comparator |
-| amplifier_phase_margin | at least 45 deg | 62.99 | 59 | ff_cold iout=0 rload=25 venv=1.6 | 14 | met | extracted amplifier |
+| amplifier_phase_margin | at least 45 deg | 62.9 | 58.89 | ff_cold iout=0 rload=25 venv=1.6 | 13.89 | met | extracted amplifier |
 | stage_falling_dead_time | at most 2 ns | 0.4768 | 0.788 | ss_hot | 1.212 | met | extracted switching stage |
 | bias_startup | at most 10 us | 0 | 0.08406 | ss_cold ramp=1e-06 | 9.916 | met | extracted bias cell |
 <!-- rows: end -->
 
-Rows marked stretch gate nothing. sampler_step_overshoot is missed after
-three recorded attempts (design_failures.md) and stays listed in
-signoff/pending.
+Rows marked stretch gate nothing.
 
 ### Model against transistors
 
@@ -192,33 +192,31 @@ each corner, with the model's parameters taken from block runs at that
 corner, and the transistors on one period of the same sine at tt, where
 model_agreement, the model's error less the transistors', is locked.
 `make model-corners` runs the transistors at every corner, and `make
-datasheet` writes the table below from it. The table below is still the one
-of the CI run of c26a887 (sampler and comparator extracted, before standby,
-the split grounds and the shorter benches), because `make model-corners` was
-not run on this tree. The agreement at tt in the latest CI run is in the
-table of rows above, and doc/model.md gives `make model-corners` on the
-schematic of commit 9b731ae. The
+datasheet` writes the table below from it. The table below comes from `make
+model-corners` on commit 91cbc22, whose circuits, layouts and benches are
+those of 4c6ebba, with all five cells from the project's extraction. The
 transistors' switching frequency at 0.8 and 2.4 V here is the inverse of the
 one period that holds the sine's lowest or highest point, so it scatters. The
-ripple bench's steady figures are steadier (tt: 12.6 MHz at 0.8 V, 11.1 MHz at
-2.4 V; ss_hot: 11.3 and 6.36 MHz).
+ripple bench's steady figures are steadier (ss_hot: 5.65 MHz at 2.4 V in the
+CI run of 4c6ebba).
 
 <!-- model: written by scripts/datasheet_rows.tcl, do not edit by hand -->
 | Corner | Error, model (%) | Error, transistors (%) | Agreement (%) | Efficiency, model (%) | Efficiency, transistors (%) | fsw at 0.8 V, model (MHz) | fsw at 0.8 V, transistors (MHz) | fsw at 2.4 V, model (MHz) | fsw at 2.4 V, transistors (MHz) | Ripple, model (mV rms) | Ripple, transistors (mV rms) | Model IM3 (dBc) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.5563 | 0.5441 | 0.0122 | 71.55 | 71.35 | 12.27 | 15.5 | 12.08 | 8.868 | 8.835 | 8.669 | -95.7 |
-| ss_cold | 0.5607 | 0.6407 | -0.08 | 76.27 | 76.69 | 13.92 | 17.6 | 8.929 | 6.465 | 8.925 | 10.1 | -89.67 |
-| ss_hot | 0.7213 | 0.6177 | 0.1036 | 73.81 | 72.82 | 11.26 | 9.086 | 7.094 | 5.043 | 11.49 | 11.31 | -86.09 |
-| ff_cold | 0.4598 | 0.4533 | 0.0065 | 68.21 | 68.6 | 12.57 | 16.5 | 15.61 | 14.07 | 7.333 | 7.065 | -104 |
+| tt | 0.5257 | 0.5093 | 0.0164 | 70.97 | 70.86 | 10.79 | 14.13 | 10.14 | 7.139 | 8.333 | 8.078 | -94.72 |
+| ss_cold | 0.5031 | 0.6023 | -0.0992 | 75.84 | 75.78 | 11.96 | 12.61 | 7.596 | 7.437 | 7.969 | 9.451 | -93.02 |
+| ss_hot | 0.6783 | 0.6098 | 0.0685 | 73.09 | 73.67 | 9.97 | 9.207 | 6.163 | 4.812 | 10.79 | 10.79 | -88.22 |
+| ff_cold | 0.4299 | 0.4179 | 0.012 | 67.81 | 68.94 | 11 | 11.25 | 13.04 | 9.821 | 6.859 | 6.486 | -101.8 |
 <!-- model: end -->
 
 ## Plots
 
 All plots are at tt and come from `make plots`, which runs the simulations
 into build/plots and draws them with gnuplot (scripts/plot_*.gp). Each title
-names its bench and the commit of the tree that ran it. The whole-circuit
-runs simulate the extracted sampler and comparator and the schematic of the
-rest.
+names its bench and the commit of the tree that ran it. `make plots` was not
+run on the redrawn sampler, so the plots are those of the earlier commits
+named in their titles (extracted sampler and comparator, the rest as
+schematics); the layout picture of the sampler is the redrawn one.
 
 ![Tracking of the 2 MHz sine](plot_tracking_sine.png)
 
@@ -268,17 +266,19 @@ figures at the nearer end outside that range.
 - Output noise is not specified. No .noise run has been made, and the
   simulator's devices make no noise in a transient, so a figure would have to
   be an estimate from .noise at a steady envelope.
-- The amplifier, the switching stage and the bias cell are not drawn yet, so
-  their wire loads are estimates.
+- The top level is not drawn yet, so the wires between the five cells are
+  estimated loads, and the whole circuit is simulated with capacitance only.
+  Only the sampler's own configuration sees wire resistance.
 
 ## Open items
 
 The open items are listed in signoff/pending, which CI prints.
-- sampler_step_overshoot: missed at every corner (worst in the table above)
-  after three recorded compensation attempts. The next attempt is a change of
-  the drain-hold loops' topology.
 - Crossed corners (crossed_corners.md): at ff devices with wcs passives the
   switching frequency reaches 21.8 MHz at 1.6 V against 20 MHz.
-- The amplifier, the switching stage and the bias cell are not drawn yet.
+- The replicas' Kelvin pins are joined to the supplies in the top-level
+  subcircuit, and the Kelvin connection to the output pair's source straps
+  waits for the top level's layout.
+- The switching stage's Miller capacitor sits about 300 um from the PMOS gate
+  bus (layout_switching_stage.md).
 - The stretch row phase_margin_light_load_30ma is missed (20 pF alone with
   30 mA in the amplifier).
