@@ -183,8 +183,10 @@ signoff: build layout model
 	signoff run $(CONFIG)
 
 # SAMPLER MISMATCH
-# The sampler bench with 300 fixed seeds at every corner, outside CI. Each
-# corner's spec/values.csv holds mean - 3 sigma and mean + 3 sigma per current.
+# The sampler bench with 300 fixed seeds at every corner, outside CI, on the
+# sampler's own configuration (its extraction with resistance), about 6.7
+# core-hours. Each corner's spec/values.csv holds mean - 3 sigma and mean + 3
+# sigma per current.
 CORNERS := tt ss_cold ss_hot ff_cold
 
 mismatch: layout
