@@ -452,9 +452,10 @@ planned and their checks come with it.
        Each common-gate form works over part of the range only, and the
        complementary pair of forms that covers it needs about 3.8 mA of fold
        bias, past the 8 mA quiescent row. The hold stays a loop, and the
-       output copy's gates now hang on 5 kohm from the loop's gate node, so
-       isense follows the copy's own pole and not the loop's peaking
-       (doc/current_sampler.md).
+       output copy's gates now hang on a 2.5 or 5 kohm resistor from the
+       loop's gate node, so isense follows the filter's pole and not the
+       loop's peaking (doc/current_sampler.md). The overshoot went from
+       34.9 % to 10.2 % on the drawn sampler.
      - Now: sampler_step_overshoot and sampler_step_settle at every corner,
        0.8 to 2.4 V and -30 to +30 mA; the headroom table in
        doc/current_sampler.md.
@@ -470,8 +471,10 @@ planned and their checks come with it.
        from their own pins (kelvin_p, kelvin_n), drains and fold sources
        likewise, and the sampler's own configuration judges its ratio row
        on an extraction with resistance.
-     - Now: sampler_ratio_error in signoff/current_sampler.toml (rc); the
-       lead table in doc/layout_current_sampler.md.
+     - Now: sampler_ratio_error in signoff/current_sampler.toml (rc), 2.31 %
+       at tt in the run of 4c6ebba; the nominal ratio error at tt with and
+       without resistance agrees within 0.29 %; the lead table in
+       doc/layout_current_sampler.md.
    * - X3
      - An rc check of the Kelvin path on the top level cannot run: the ratio
        needs an inner net of the top level, the loop closes inside the IP,
@@ -520,8 +523,11 @@ planned and their checks come with it.
      - The aim is the 300-seed band at ff_cold and -30 mA within 3.2 %, about
        2.7 % from the 30 seeds at tt, after the spread was split by source
        (doc/sampler_mismatch.md).
-     - Now: sampler_ratio_error in both configurations; make mismatch,
-       recorded in doc/sampler_mismatch.md.
+     - Now: sampler_ratio_error in both configurations (2.31 % and 2.28 %
+       at tt in the run of 4c6ebba); the 300-seed band at ff_cold and
+       -30 mA on the extraction with resistance, 2.77 %, in
+       doc/sampler_mismatch.md. make mismatch at the other corners was not
+       run on the redrawn sampler.
    * - X8
      - A ratio below 1:50 at isense moves the comparator's window past its
        met rows (hysteresis_half_width, the centre, the bench's ramp).
