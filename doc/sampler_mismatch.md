@@ -20,7 +20,7 @@ doc/current_sampler.md and doc/layout_current_sampler.md):
 |---|---|---|---|
 | 30 seeds at tt, sampler's configuration (rc, flat) | -2.17 / +1.40 % | -2.31 / +2.16 % | 2.7 % |
 | 30 seeds at tt, whole circuit (c, merged) | -2.17 / +1.97 % | -2.28 / +1.78 % | 2.7 % |
-| 300 seeds at ff_cold, sampler's configuration (rc, flat) | FF_P30 | -2.77 / +2.65 % (mean -0.06 %, sigma 0.90 %, extremes -2.55 to +2.45 %) | 3.2 % |
+| 300 seeds at ff_cold, sampler's configuration (rc, flat) | -2.43 / +2.10 % (mean -0.16 %, sigma 0.76 %, extremes -2.59 to +2.27 %) | -2.77 / +2.65 % (mean -0.06 %, sigma 0.90 %, extremes -2.55 to +2.45 %) | 3.2 % |
 
 The 30-seed rows come from the clean-clone CI run of 4c6ebba. The 300-seed
 runs are `signoff sim signoff/current_sampler.toml sampler --corner ff_cold
