@@ -184,8 +184,8 @@ signoff: build layout model
 
 # SAMPLER MISMATCH
 # The sampler bench with 300 fixed seeds at every corner, outside CI, on the
-# sampler's own configuration (its extraction with resistance), about 6.7
-# core-hours. Each corner's spec/values.csv holds mean - 3 sigma and mean + 3
+# sampler's own configuration (its extraction with resistance), 2,400 runs of
+# 10 to 16 s. Each corner's spec/values.csv holds mean - 3 sigma and mean + 3
 # sigma per current.
 CORNERS := tt ss_cold ss_hot ff_cold
 

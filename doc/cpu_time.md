@@ -65,11 +65,12 @@ Two changes moved the budget since 5d7466a:
   core-minutes in the run of 5d7466a) to four runs of the comparator's own
   bench (1.9 here).
 - The sampler's own configuration now simulates signoff's flat extraction
-  with resistance (about 2,900 resistors), with KLU as its solver. One run
-  alone takes about 10 s there against 6 s on the merged netlist without
-  resistance (21 s with ngspice's default solver), so its 60 runs cost about
-  10 core-minutes on a quiet machine. They read 25 s a run here because they
-  ran beside the 300-seed run.
+  with resistance (about 4,000 resistors), with KLU as its solver. A run took
+  14 to 16 s with KLU against 42 to 43 s with ngspice's default solver, and
+  the 60 runs of the row 16 minutes on one core, against 5 minutes on the
+  merged netlist without resistance (one at a time, while a CI run used the
+  other cores). They read 25 s a run in the table because they ran beside
+  the 300-seed run.
 
 The bar of 200 core-minutes is met, and so is the aim of 150. The total was
 not measured on a quiet machine for this tree, so the table's per-run times

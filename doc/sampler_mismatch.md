@@ -24,9 +24,9 @@ doc/current_sampler.md and doc/layout_current_sampler.md):
 
 The 30-seed rows come from the clean-clone CI run of 4c6ebba. The 300-seed
 runs are `signoff sim signoff/current_sampler.toml sampler --corner ff_cold
---samples 300 --at iout=-0.03` (and `iout=0.03`) on the same tree, about 10 s
-of CPU a run on a quiet machine. Both aims are met. `make mismatch` runs
-every corner and both currents, about 6.7 core-hours on the extraction with
+--samples 300 --at iout=-0.03` (and `iout=0.03`) on the same tree, 10 to
+25 s a run depending on what else ran beside them. Both aims are met. `make mismatch` runs
+every corner and both currents, some 2,400 runs on the extraction with
 resistance, and was not run whole: tt, ss_cold and ss_hot have no 300-seed
 band for the drawn sampler yet, and the tables below that predate it are
 marked as such.
