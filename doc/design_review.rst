@@ -525,8 +525,8 @@ planned and their checks come with it.
        (doc/sampler_mismatch.md).
      - Now: sampler_ratio_error in both configurations (2.31 % and 2.28 %
        at tt in the run of 4c6ebba); the 300-seed band at ff_cold and
-       -30 mA on the extraction with resistance, 2.77 %, in
-       doc/sampler_mismatch.md. make mismatch at the other corners was not
+       -30 mA on the extraction with resistance, 2.77 % (2.33 % at tt), in
+       doc/sampler_mismatch.md. make mismatch at ss_cold and ss_hot was not
        run on the redrawn sampler.
    * - X8
      - A ratio below 1:50 at isense moves the comparator's window past its

@@ -21,15 +21,18 @@ doc/current_sampler.md and doc/layout_current_sampler.md):
 | 30 seeds at tt, sampler's configuration (rc, flat) | -2.17 / +1.40 % | -2.31 / +2.16 % | 2.7 % |
 | 30 seeds at tt, whole circuit (c, merged) | -2.17 / +1.97 % | -2.28 / +1.78 % | 2.7 % |
 | 300 seeds at ff_cold, sampler's configuration (rc, flat) | -2.43 / +2.10 % (mean -0.16 %, sigma 0.76 %, extremes -2.59 to +2.27 %) | -2.77 / +2.65 % (mean -0.06 %, sigma 0.90 %, extremes -2.55 to +2.45 %) | 3.2 % |
+| 300 seeds at tt, sampler's configuration (rc, flat) | -2.25 / +1.88 % (mean -0.19 %, sigma 0.69 %, extremes -2.44 to +2.09 %) | -2.33 / +2.22 % (mean -0.05 %, sigma 0.76 %, extremes -2.19 to +2.01 %) | |
 
 The 30-seed rows come from the clean-clone CI run of 4c6ebba. The 300-seed
 runs are `signoff sim signoff/current_sampler.toml sampler --corner ff_cold
---samples 300 --at iout=-0.03` (and `iout=0.03`) on the same tree, 10 to
-25 s a run depending on what else ran beside them. Both aims are met. `make mismatch` runs
+--samples 300 --at iout=-0.03` (and `iout=0.03`), and `--corner tt
+--samples 300` for both currents, on the same tree, 10 to 25 s a run
+depending on what else ran beside them. The band at ff_cold is about 1.2
+times that at tt, as before. Both aims are met. `make mismatch` runs
 every corner and both currents, some 2,400 runs on the extraction with
-resistance, and was not run whole: tt, ss_cold and ss_hot have no 300-seed
-band for the drawn sampler yet, and the tables below that predate it are
-marked as such.
+resistance, and was not run whole: ss_cold and ss_hot have no 300-seed band
+for the drawn sampler yet, and the tables below that predate it are marked
+as such.
 
 The flat extraction draws the length and width errors once a finger, so a
 fold mirror of four-finger units reads a little less spread there than in
