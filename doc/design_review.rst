@@ -543,3 +543,10 @@ planned and their checks come with it.
      - The out pin where the middle of the out bus meets the IP's edge, its
        strap budgeted apart at 10 mohm.
      - Later: the top level's layout notes.
+   * - X10
+     - Wake time and undershoot claimed beyond the standby bench's one en
+       window; switch stress missing at wake-up and sleep and from the open
+       items; quiescent level unnamed.
+     - moderate
+     - Each statement bounded to what was run.
+     - Now: doc/datasheet.md, README, signoff/pending.

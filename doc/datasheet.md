@@ -76,10 +76,10 @@ avdd-domain CMOS input and drives MOS gates only.
 |---|---|---|
 | standby current, avdd and pvdd, en low | 0.038 uA (ss_hot) | at most 10 uA |
 | drift of that current over 1 us | 2.8 % (ss_cold) | at most 5 % |
-| wake time, en to out within 32 mV of 2.4 V | 0.95 us (ss_hot, 25 ohm; the wake-up itself takes 0.12 us, the rest is the steady ripple's trough) | at most 2 us |
+| wake time, en to out within 32 mV of 2.4 V | 0.95 us (ss_hot, 25 ohm; the last trough of the steady ripple outside the band within the bench's 1 us of en high, not a settling time, see below) | at most 2 us |
 | wake overshoot above the envelope | 143.8 mV (ff_cold, 20 pF alone) | at most 160 mV |
 | sleep time, en to out below 50 mV | 0.63 us (ff_cold, 25 ohm) | at most 1 us |
-| lowest out after en falls | -84.4 mV (ss_cold, 20 pF alone) | at least -0.3 V |
+| lowest out after en falls | -84.4 mV (ss_cold, 20 pF alone; en falling at the bench's one instant, 1 us after it rose, see below) | at least -0.3 V |
 | shoot-through during wake-up and sleep | 0.0003 mA (ff_cold, 20 pF alone) | at most 1 mA |
 
 Figures from the standby bench in the clean-clone CI run of 4c6ebba (all five
@@ -87,6 +87,27 @@ cells from the project's own extraction, the top level's wires estimated), at
 an envelope of 2.4 V with 25 ohm and
 20 pF and with 20 pF alone. At ff, 85 C and 3.6 V, a crossing outside the
 locked corners, the standby current was 0.31 uA (doc/crossed_corners.md).
+
+The bench holds en high for 1 us and drops it at that one instant only. Two
+of its figures hold under that condition alone:
+
+- Wake time. At ss_hot and 2.4 V with 25 ohm, the steady ripple's troughs keep
+  leaving the 32 mV band now and then, so out does not stay within it. The
+  0.95 us is the last such trough within the bench's 1 us, not a settling
+  time; with en held high longer the figure comes later or not at all (with en
+  high for 2.1 us the bench printed no wake time). The wake-up itself, out
+  reaching the envelope, takes about 0.12 us. The last two figures come from
+  runs of the standby bench with the sampler and comparator extracted and the
+  other cells as schematics (Design failures, Standby).
+- Lowest out after en falls. The undershoot follows the inductor's current
+  at the moment the switches stop. The -84.4 mV holds for the bench's one
+  instant of en's fall, and the undershoot is deeper when en falls at other
+  instants of the switching cycle. The bench does not sweep that instant, so
+  no worst over the cycle is given here.
+
+With 20 pF alone, sw rises above pvdd at wake-up and sleep, so the NMOS
+switch and the sw sense device briefly see more than the highest supply (see
+the open items). The standby bench prints no device voltage.
 
 The model does not model standby.
 
@@ -183,7 +204,11 @@ of the five cells.
 | bias_startup | at most 10 us | 0 | 0.08406 | ss_cold ramp=1e-06 | 9.916 | met | extracted bias cell |
 <!-- rows: end -->
 
-Rows marked stretch gate nothing.
+Rows marked stretch gate nothing. quiescent_current is the avdd current of
+the amplifier, sampler, comparator and bias cell at a steady 1.6 V envelope,
+with no load and no inductor and the switching stage idle (the quiescent
+bench, tt only); the current depends on the envelope level, and no other
+level is given here.
 
 ### Model against transistors
 
@@ -273,6 +298,13 @@ figures at the nearer end outside that range.
 ## Open items
 
 The open items are listed in signoff/pending, which CI prints.
+- The switches' voltage stress (switch_voltage_stress): at each falling edge
+  sw goes 1.3 to 1.75 V below ground through the NMOS switch's body diode
+  (ripple runs read at review), so with pvdd at 3.6 V the PMOS switch sees
+  about 5.2 V from source to drain and from gate to drain, against a drain
+  breakdown of at least 5.3 V and a gate rating of 3.3 V; at wake-up and sleep
+  with 20 pF alone sw rises above pvdd, so the NMOS switch and the sw sense
+  device briefly see more than the highest supply. The mend is not built.
 - Crossed corners (crossed_corners.md): at ff devices with wcs passives the
   switching frequency reaches 21.8 MHz at 1.6 V against 20 MHz.
 - The replicas' Kelvin pins are joined to the supplies in the top-level
