@@ -88,8 +88,9 @@ an envelope of 2.4 V with 25 ohm and
 20 pF and with 20 pF alone. At ff, 85 C and 3.6 V, a crossing outside the
 locked corners, the standby current was 0.31 uA (doc/crossed_corners.md).
 
-The bench holds en high for 1 us and drops it at that one instant only. Two
-of its figures hold under that condition alone:
+The bench holds en high for 1 us and drops it at that one instant only, so
+each wake-up and sleep figure above is for that window and that instant. Two
+of them hold under that condition alone:
 
 - Wake time. At ss_hot and 2.4 V with 25 ohm, the steady ripple's troughs keep
   leaving the 32 mV band now and then, so out does not stay within it. The
