@@ -158,13 +158,11 @@ The open items are in `signoff/pending`: one crossed-corner case
 (`doc/crossed_corners.md`), the stretch row phase_margin_light_load_30ma, the
 Kelvin connection of the replicas' sources to the output pair's straps, which
 waits for the top level, the Miller capacitor's place in the switching stage,
-and the switches' voltage stress (at each falling edge sw goes 1.3 to 1.75 V
-below ground (ripple runs read at review), so with pvdd at 3.6 V the PMOS
-switch sees about 5.2 V from source to drain and from gate to drain, against a
-drain breakdown of at least 5.3 V and a gate rating of 3.3 V; at wake-up and
-sleep with 20 pF alone sw rises above pvdd, so the NMOS switch and the sw
-sense device briefly see more than the highest supply; the mend is not built).
-The standby figures, the split grounds and their decoupling are described in
+and the switches' voltage stress (about 5.2 V from gate to drain of the PMOS
+switch at each falling edge against a 3.3 V gate rating (ripple runs read at
+review), and more than the highest supply on the NMOS switch and the sw sense
+device at wake-up and sleep with 20 pF alone; the datasheet's open items). The
+standby figures, the split grounds and their decoupling are described in
 `doc/datasheet.md` and `doc/grounds.md`.
 
 ### CI time

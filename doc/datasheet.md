@@ -106,9 +106,8 @@ of them hold under that condition alone:
   instants of the switching cycle. The bench does not sweep that instant, so
   no worst over the cycle is given here.
 
-With 20 pF alone, sw rises above pvdd at wake-up and sleep, so the NMOS
-switch and the sw sense device briefly see more than the highest supply (see
-the open items). The standby bench prints no device voltage.
+The switches' voltage stress at wake-up and sleep is under Open items; the
+standby bench prints no device voltage.
 
 The model does not model standby.
 
