@@ -76,10 +76,10 @@ avdd-domain CMOS input and drives MOS gates only.
 |---|---|---|
 | standby current, avdd and pvdd, en low | 0.038 uA (ss_hot) | at most 10 uA |
 | drift of that current over 1 us | 2.8 % (ss_cold) | at most 5 % |
-| wake time, en to out within 32 mV of 2.4 V | 0.95 us (ss_hot, 25 ohm; the last trough of the steady ripple outside the band within the bench's 1 us of en high, not a settling time, see below) | at most 2 us |
+| wake time, en to out within 32 mV of 2.4 V | 0.95 us (ss_hot, 25 ohm; a trough of the steady ripple, not a settling time, see below) | at most 2 us |
 | wake overshoot above the envelope | 143.8 mV (ff_cold, 20 pF alone) | at most 160 mV |
 | sleep time, en to out below 50 mV | 0.63 us (ff_cold, 25 ohm) | at most 1 us |
-| lowest out after en falls | -84.4 mV (ss_cold, 20 pF alone; en falling at the bench's one instant, 1 us after it rose, see below) | at least -0.3 V |
+| lowest out after en falls | -84.4 mV (ss_cold, 20 pF alone; at the bench's one instant of en's fall, see below) | at least -0.3 V |
 | shoot-through during wake-up and sleep | 0.0003 mA (ff_cold, 20 pF alone) | at most 1 mA |
 
 Figures from the standby bench in the clean-clone CI run of 4c6ebba (all five
