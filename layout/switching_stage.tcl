@@ -432,8 +432,6 @@ for {set r 0} {$r < $decapRows} {incr r} {
     }
 }
 
-set pvddPlateBottom -1.0
-set splitY -12.0
 set decapStripes {}
 for {set c 0} {$c < $decapColumns} {incr c} {
     set xl [expr {$decapLeft + $c * $decapPitchX}]
@@ -468,24 +466,29 @@ for {set c 0} {$c < $decapColumns} {incr c} {
 # TOP METALS
 # TopMetal1 stripes over the switches: sw from the lowest NMOS row to the highest
 # PMOS row, pvdd over the PMOS rows and pvss over the NMOS rows. TopMetal2 carries
-# pvdd above the channel's height, pvss below it and sw in a band between them.
-# The upper pvdd and lower pvss plates over the decoupling array meet the others
-# through its own stripes.
-set swBandBottom [expr {$channel_bottom + 1.5}]
-set swBandTop -3.0
+# pvdd above the channel's height, pvss below it and sw in a band between them over
+# the switches, with a pvss strip beside the band over the decoupling array. The
+# plates reach over the decoupling array and meet the others through its stripes.
+# Lines of TopMetal2 wider than 5 um that run side by side for more than 50 um keep
+# 5 um between them (TM2.bR), so the band and the plates stand 5 um apart.
+set topSpace 5.0
+set pvddPlateBottom -1.0
 set pvssPlateTop [expr {$channel_bottom - 0.5}]
+set swBandBottom [expr {$pvssPlateTop + $topSpace}]
+set swBandTop [expr {$pvddPlateBottom - $topSpace}]
 set plateTop [expr {max($pmosTop, $decapTop) + 1.0}]
 set plateBottom [expr {min($nmosBottom, $decapBottom) - 1.0}]
 
 # TopMetal2 wider than 30 um needs slits (Slt.c), so each plate is drawn as strips
-# of at most 28 um with 2.5 um between them, and TopVia2 lands only under a strip.
+# of at most 28 um with 5 um between them (TM2.bR), and TopVia2 lands only under a
+# strip.
 array set strips {}
 proc plate {net x1 y1 x2 y2} {
-    global strips
-    set count [expr {int(ceil(($y2 - $y1 + 2.5) / 30.5))}]
-    set height [expr {($y2 - $y1 - ($count - 1) * 2.5) / $count}]
+    global strips topSpace
+    set count [expr {int(ceil(($y2 - $y1 + $topSpace) / (28.0 + $topSpace)))}]
+    set height [expr {($y2 - $y1 - ($count - 1) * $topSpace) / $count}]
     for {set k 0} {$k < $count} {incr k} {
-        set low [expr {$y1 + $k * ($height + 2.5)}]
+        set low [expr {$y1 + $k * ($height + $topSpace)}]
         rect metal7 $x1 $low $x2 [expr {$low + $height}]
         lappend strips($net) [list $x1 $low $x2 [expr {$low + $height}]]
     }
@@ -502,9 +505,8 @@ proc topvia2 {net x1 y1 x2 y2} {
 }
 plate sw [expr {$switchLeft - 1.0}] $swBandBottom [expr {$switchRight + 1.0}] $swBandTop
 plate pvdd $driverEnd $pvddPlateBottom [expr {$decapRight + 1.0}] $plateTop
-plate pvdd [expr {$decapLeft - 1.0}] [expr {$splitY + 1.25}] [expr {$decapRight + 1.0}] [expr {$pvddPlateBottom - 2.5}]
-plate pvss $driverEnd [expr {$nmosBottom - 1.0}] [expr {$decapLeft + 1.0}] $pvssPlateTop
-plate pvss [expr {$decapLeft - 1.0}] $plateBottom [expr {$decapRight + 1.0}] [expr {$splitY - 1.25}]
+plate pvss [expr {$decapLeft - 1.0}] $swBandBottom [expr {$decapRight + 1.0}] $swBandTop
+plate pvss $driverEnd $plateBottom [expr {$decapRight + 1.0}] $pvssPlateTop
 
 foreach x $swStripes {
     rect metal6 $x [expr {$nmosBottom - 0.3}] [expr {$x + 6.0}] [expr {$pmosTop + 0.3}]
@@ -519,11 +521,7 @@ foreach x $supplyStripes {
     }
 }
 foreach {net x1 x2} $decapStripes {
-    if {$net eq "pvdd"} {
-        topvia2 pvdd $x1 [expr {$splitY + 1.8}] $x2 $decapTop
-    } else {
-        topvia2 pvss $x1 $decapBottom $x2 [expr {$splitY - 1.8}]
-    }
+    topvia2 $net $x1 $decapBottom $x2 $decapTop
 }
 
 # sw from the channel to its first stripe
@@ -568,8 +566,10 @@ label pwm c metal3
 findlabel pwm
 port make 1
 set order 2
-foreach net {sw pvdd pvss} {
-    lassign [lindex $strips($net) 0] left low right high
+# sw on its band, pvdd on its lowest strip (over the PMOS rows) and pvss on the
+# highest strip of its lower plate (over the NMOS rows)
+foreach {net index} {sw 0 pvdd 0 pvss end} {
+    lassign [lindex $strips($net) $index] left low right high
     square metal7 [expr {$switchLeft + 40.0}] [expr {($low + $high) / 2.0}] 1.0
     label $net c metal7
     findlabel $net

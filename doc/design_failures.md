@@ -364,9 +364,17 @@ signoff/babtrack.toml BENCH` runs of that bench.
   The two flanking finger straps now stand 30 nm aside, and overlap the kit's
   finger metal by 0.4 um, after a first shift left 136 Metal2 width errors.
 - **TopMetal2 slit rule.** Plates wider than 30 um need slits, so the plates
-  are strips of at most 28 um with 2.5 um gaps, joined through the TopMetal1
-  stripes, and TopVia2 is placed only inside a strip of its own plate (it had
-  left thin TopMetal2 slivers).
+  are strips of at most 28 um, joined through the TopMetal1 stripes, and
+  TopVia2 is placed only inside a strip of its own plate (it had left thin
+  TopMetal2 slivers).
+- **TopMetal2 lines too close (TM2.bR).** The kit's rule wants 5 um beside a
+  TopMetal2 line wider than 5 um over a run of more than 50 um. The plate
+  strips stood 2.5 um apart and the sw band 2 um from both plates: 11 places.
+  signoff's DRC does not report this rule, and the kit's KLayout deck, run here
+  with its recommended rules on that layout, reported none of them; a KLayout
+  separation check without shielding finds all 11. The strips of a plate now
+  stand 5 um apart, the band and the pvss strip beside it 5 um from both
+  plates, and that check finds none.
 
 ## Bias cell
 

@@ -37,13 +37,17 @@ PMOS row, and pvdd stripes over the PMOS rows and pvss stripes over the NMOS
 rows alternate with them. Where a stripe crosses a strap of its own net, a
 stack of metal3 to metal5 with full via arrays and TopVia1 joins the two.
 
-TopMetal2 carries the pins. The pvdd plate covers the PMOS rows and the upper
-half of the decoupling array, the pvss plate the NMOS rows and the lower half,
-and the sw band lies between them over the switches, in the gap that the driver
-channel leaves. TopMetal2 wider than 30 um needs slits (Slt.c), so each plate
-is drawn as strips of at most 28 um with 2.5 um between them, and the
-TopMetal1 stripes join the strips. The stripes meet their plate through TopVia2
-wherever a strip lies over them. The drivers' pvdd and pvss tracks reach the plates through
+TopMetal2 carries the pins. The pvdd plate covers the PMOS rows and the
+decoupling array above the channel's height, the pvss plate the NMOS rows and
+the array below the channel, and the sw band lies between them over the
+switches, in the gap that the driver channel leaves, with a pvss strip of the
+same height beside it over the array. TopMetal2 wider than 30 um needs slits
+(Slt.c), so each plate is drawn as strips of at most 28 um, and the TopMetal1
+stripes join the strips. A TopMetal2 line wider than 5 um keeps 5 um from any
+line beside it over a run of more than 50 um (TM2.bR), so the strips of a plate
+stand 5 um apart, and the band and the strip beside it stand 5 um from both
+plates. The stripes meet their plate through TopVia2 wherever a strip lies over
+them. The drivers' pvdd and pvss tracks reach the plates through
 stacks at the right end of the channel, each on a tongue of its plate. The
 decoupling array has a metal3 and a TopMetal1 stripe of each net over every
 column, stacked together once a row, and the same TopVia2 joins to the plates.
@@ -61,14 +65,16 @@ TopVia1.
 
 | Path | Geometry | Resistance |
 |---|---|---|
-| pvdd pin to PMOS rows | lowest plate strip (21 um high), then five pvdd stripes 6 x 89 um | 0.01 + 0.02 ohm |
-| PMOS rows to sw pin | five sw stripes 6 x 89 um down to the band, band 19.5 um high | 0.02 + 0.01 ohm |
-| pvss pin to NMOS rows | lowest plate strip (16 um high), then four pvss stripes 6 x 34 um | 0.01 + 0.01 ohm |
-| NMOS rows to sw pin | four sw stripes 6 x 34 um up to the band, band 19.5 um high | 0.01 + 0.01 ohm |
+| pvdd pin to PMOS rows | lowest plate strip (27 um high), then five pvdd stripes 6 x 89 um | 0.01 + 0.02 ohm |
+| PMOS rows to sw pin | five sw stripes 6 x 89 um down to the band, band 13.5 um high | 0.02 + 0.01 ohm |
+| pvss pin to NMOS rows | highest strip of the lower plate (25 um high), then four pvss stripes 6 x 34 um | 0.01 + 0.01 ohm |
+| NMOS rows to sw pin | four sw stripes 6 x 34 um up to the band, band 13.5 um high | 0.01 + 0.01 ohm |
 | Within a row | metal2 strap 4 um wide, at most 5 um from a stack | below 0.002 ohm |
 
-The pin labels sit on one strip of each plate. Where a bond pad or bump lands
-on the whole plate, the first figure of the supply rows falls away.
+The pin labels sit on the sw band, on the lowest strip of the pvdd plate and on
+the highest strip of the lower pvss plate, each 40 um right of the switches'
+left ring. Where a bond pad or bump lands on the whole plate, the first figure
+of the supply rows falls away.
 
 Every path is below the 0.1 ohm aimed at, which is a tenth of a switch's
 on-resistance. Extraction is capacitance only, so these resistances are not
@@ -90,7 +96,7 @@ the whole 100 mA average.
 | Metal2 to Metal5 stack at a crossing (about 120 cuts a layer) | below 0.1 mA a cut | below 0.1 mA a cut | 0.4 mA |
 | TopVia1 at a crossing (18 cuts) | 0.14 mA | 0.43 mA | 1.4 mA |
 | TopMetal1 sw stripes, 30 um in all | 3.3 mA/um | 3.3 mA/um | 15 mA/um |
-| TopMetal2 sw band, 19.5 um | 5.1 mA/um | 5.1 mA/um | 16 mA/um |
+| TopMetal2 sw band, 13.5 um | 7.4 mA/um | 7.4 mA/um | 16 mA/um |
 
 The Metal1 strip carries the current of the 60 % of a finger that lies outside
 its via run. In the NMOS switch that exceeds the limit for a narrow line when
