@@ -7,7 +7,7 @@ generators, with hand-placed devices and straight wires. From left to right it
 holds the Miller capacitor, the gate drivers, the two power switches and the
 decoupling array. The cell is 914.3 um wide and 198.5 um high, 181,469 um2
 (figure `switching_stage.area_um2` of `signoff run signoff/switching_stage.toml`
-in the clean-clone CI runs of 5d7466a and 8f2a9ef),
+in the clean-clone CI run of 879612a),
 of which the decoupling array takes about half.
 
 - The drivers sit in two rows, PMOS above and NMOS below a channel of metal3
@@ -130,13 +130,13 @@ one, with the coil started at the load's current. It reads the time a period
 that sw spends below -0.4 V while pwm is low.
 
 Values from `build/signoff/switching_stage/spec/values.csv` of
-`signoff run signoff/switching_stage.toml` in the clean-clone CI runs of
-5d7466a and 8f2a9ef (identical), on the merged extraction:
+`signoff run signoff/switching_stage.toml` in the clean-clone CI run of
+879612a, on the merged extraction:
 
 | Corner | Dead time on the extracted stage |
 |---|---|
 | tt | 0.48 ns |
-| ss_cold | 0.57 ns |
+| ss_cold | 0.58 ns |
 | ss_hot | 0.79 ns |
 | ff_cold | 0.32 ns |
 
