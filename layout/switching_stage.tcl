@@ -481,17 +481,20 @@ set plateBottom [expr {min($nmosBottom, $decapBottom) - 1.0}]
 
 # TopMetal2 wider than 30 um needs slits (Slt.c), so each plate is drawn as strips
 # of at most 28 um with 5 um between them (TM2.bR), and TopVia2 lands only under a
-# strip.
+# strip. A plate returns its strips, lowest first.
 array set strips {}
 proc plate {net x1 y1 x2 y2} {
     global strips topSpace
     set count [expr {int(ceil(($y2 - $y1 + $topSpace) / (28.0 + $topSpace)))}]
     set height [expr {($y2 - $y1 - ($count - 1) * $topSpace) / $count}]
+    set drawn {}
     for {set k 0} {$k < $count} {incr k} {
         set low [expr {$y1 + $k * ($height + $topSpace)}]
         rect metal7 $x1 $low $x2 [expr {$low + $height}]
-        lappend strips($net) [list $x1 $low $x2 [expr {$low + $height}]]
+        lappend drawn [list $x1 $low $x2 [expr {$low + $height}]]
     }
+    lappend strips($net) {*}$drawn
+    return $drawn
 }
 proc topvia2 {net x1 y1 x2 y2} {
     global strips
@@ -503,10 +506,13 @@ proc topvia2 {net x1 y1 x2 y2} {
         if {$top - $bottom >= 1.9} {cut via6 $x1 $bottom $x2 $top}
     }
 }
-plate sw [expr {$switchLeft - 1.0}] $swBandBottom [expr {$switchRight + 1.0}] $swBandTop
-plate pvdd $driverEnd $pvddPlateBottom [expr {$decapRight + 1.0}] $plateTop
+# Each pin sits on the strip nearest the channel over its own switch rows: sw on
+# its band, pvdd on the lowest strip of its plate, pvss on the highest of its
+# lower plate.
+set pinStrip(sw) [lindex [plate sw [expr {$switchLeft - 1.0}] $swBandBottom [expr {$switchRight + 1.0}] $swBandTop] 0]
+set pinStrip(pvdd) [lindex [plate pvdd $driverEnd $pvddPlateBottom [expr {$decapRight + 1.0}] $plateTop] 0]
+set pinStrip(pvss) [lindex [plate pvss $driverEnd $plateBottom [expr {$decapRight + 1.0}] $pvssPlateTop] end]
 plate pvss [expr {$decapLeft - 1.0}] $swBandBottom [expr {$decapRight + 1.0}] $swBandTop
-plate pvss $driverEnd $plateBottom [expr {$decapRight + 1.0}] $pvssPlateTop
 
 foreach x $swStripes {
     rect metal6 $x [expr {$nmosBottom - 0.3}] [expr {$x + 6.0}] [expr {$pmosTop + 0.3}]
@@ -566,10 +572,8 @@ label pwm c metal3
 findlabel pwm
 port make 1
 set order 2
-# sw on its band, pvdd on its lowest strip (over the PMOS rows) and pvss on the
-# highest strip of its lower plate (over the NMOS rows)
-foreach {net index} {sw 0 pvdd 0 pvss end} {
-    lassign [lindex $strips($net) $index] left low right high
+foreach net {sw pvdd pvss} {
+    lassign $pinStrip($net) left low right high
     square metal7 [expr {$switchLeft + 40.0}] [expr {($low + $high) / 2.0}] 1.0
     label $net c metal7
     findlabel $net

@@ -370,9 +370,10 @@ signoff/babtrack.toml BENCH` runs of that bench.
 - **TopMetal2 lines too close (TM2.bR).** The kit's rule wants 5 um beside a
   TopMetal2 line wider than 5 um over a run of more than 50 um. The plate
   strips stood 2.5 um apart and the sw band 2 um from both plates: 11 places.
-  signoff's DRC does not report this rule, and the kit's KLayout deck, run here
-  with its recommended rules on that layout, reported none of them; a KLayout
-  separation check without shielding finds all 11. The strips of a plate now
+  signoff's DRC does not report this rule, and the kit's KLayout deck (its
+  run_drc.py with the recommended rules, KLayout 0.30.8), run here on the
+  layout of dccd58c, reported none of them; a KLayout separation check without
+  shielding finds all 11. The strips of a plate now
   stand 5 um apart, the band and the pvss strip beside it 5 um from both
   plates, and that check finds none.
 
